@@ -1,0 +1,127 @@
+# trim words file: one "trimK WORD" line per channel, # comments
+proc trim_words {path} {
+    if {![file readable $path]} {error "no trim words at $path"}
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    array set word {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^trim([0-2])\s+([0-9]+)$} $line -> channel value]} {
+            error "unreadable line in $path: $line"
+        }
+        if {$value > 127} {error "word $value out of range in $path"}
+        set word($channel) $value
+    }
+    foreach channel {0 1 2} {
+        if {![info exists word($channel)]} {error "no word for channel $channel in $path"}
+    }
+    return [list $word(0) $word(1) $word(2)]
+}
+
+# records: lines "record NAME value ..." from a log
+proc records {text name count} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[lindex $line 0] ne "record" || [lindex $line 1] ne $name} continue
+        set values [lrange $line 2 end]
+        if {[llength $values] != $count} {error "record $name has [llength $values] values: $line"}
+        foreach value $values {
+            if {![string is double -strict $value]} {error "record $name has a value that is no number: $line"}
+        }
+        lappend found $values
+    }
+    return $found
+}
+
+# least-squares line through points {x y}
+proc fit_line {points} {
+    set n [llength $points]
+    if {$n < 2} {error "a line needs two points, got $n"}
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach point $points {
+        lassign $point x y
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x*$x}]
+        set sxy [expr {$sxy + $x*$y}]
+    }
+    set denominator [expr {$n*$sxx - $sx*$sx}]
+    if {$denominator == 0} {error "points share one x"}
+    set slope [expr {($n*$sxy - $sx*$sy) / $denominator}]
+    set intercept [expr {($sy - $slope*$sx) / $n}]
+    return [list $slope $intercept]
+}
+
+# thresholds from arrival times: stage i of channel k flips at
+# (slow arrival - slow launch) - (fast arrival - fast launch), ideally (3i + k) LSB
+proc arrival_figures {text {period_ps 4000.0}} {
+    set launches [records $text launch 2]
+    if {[llength $launches] != 1} {error "expected one launch record, got [llength $launches]"}
+    lassign [lindex $launches 0] slow_launch fast_launch
+    set points {}
+    array set seen {}
+    foreach record [records $text arrival 4] {
+        lassign $record channel stage slow fast
+        set channel [expr {int($channel)}]
+        set stage [expr {int($stage)}]
+        set seen($channel,$stage) 1
+        set threshold [expr {($slow - $slow_launch) - ($fast - $fast_launch)}]
+        lappend points [list [expr {3*$stage + $channel}] [expr {$threshold * 1e12}] $channel]
+    }
+    set stages [expr {[llength $points] / 3}]
+    if {$stages < 2} {error "too few arrival records: [llength $points]"}
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        foreach channel {0 1 2} {
+            if {![info exists seen($channel,$stage)]} {error "no arrival for channel $channel stage $stage"}
+        }
+    }
+    lassign [fit_line $points] lsb intercept
+    if {$lsb <= 0} {error "thresholds fall with stage: slope $lsb ps"}
+    set worst 0.0
+    foreach point $points {
+        lassign $point index threshold
+        set error [expr {abs($threshold - ($intercept + $lsb*$index)) / $lsb}]
+        if {$error > $worst} {set worst $error}
+    }
+
+    # launch offsets against channel 0
+    foreach channel {0 1 2} {set sum($channel) 0.0}
+    foreach point $points {
+        lassign $point index threshold channel
+        set stage [expr {($index - $channel) / 3}]
+        set sum($channel) [expr {$sum($channel) + $threshold - 3*$lsb*$stage}]
+    }
+    set offset1 [expr {($sum(1) - $sum(0)) / $stages / $lsb}]
+    set offset2 [expr {($sum(2) - $sum(0)) / $stages / $lsb}]
+    return [list period_lsb [expr {$period_ps / $lsb}] lsb_ps $lsb inl_lsb $worst \
+        launch_offset1_lsb $offset1 launch_offset2_lsb $offset2]
+}
+
+# whole-macro error of one conversion: |code - interval / 40 ps|
+proc convert_figures {text interval_ns {lsb_ps 40.0}} {
+    set codes [records $text code 1]
+    if {[llength $codes] != 1} {error "expected one code record, got [llength $codes]"}
+    set code [lindex $codes 0 0]
+    if {$code != int($code) || $code < 0 || $code > 8191} {error "code $code is not a 13-bit code"}
+    if {![string is double -strict $interval_ns] || $interval_ns <= 0} {error "interval $interval_ns ns is not a positive time"}
+    set ideal [expr {$interval_ns * 1000.0 / $lsb_ps}]
+    return [list code $code error_lsb [expr {abs($code - $ideal)}]]
+}
+
+# supply power over one conversion period, in mW
+proc power_figures {text} {
+    set powers [records $text power 2]
+    if {[llength $powers] != 1} {error "expected one power record, got [llength $powers]"}
+    lassign [lindex $powers 0] analog logic
+    if {$analog <= 0} {error "analog supply power $analog W is not drawn from the supply"}
+    return [list core_mw [expr {$analog * 1e3}] logic_interface_mw [expr {$logic * 1e3}]]
+}
+
+# LSB change from the reference temperature, with the reference's trim held
+proc drift_figures {text reference_text} {
+    set lsb [dict get [arrival_figures $text] lsb_ps]
+    set reference [dict get [arrival_figures $reference_text] lsb_ps]
+    return [list lsb_ps $lsb reference_lsb_ps $reference lsb_drift_pct [expr {abs($lsb - $reference) / $reference * 100.0}]]
+}

@@ -1,0 +1,131 @@
+mismatch: vernier difference of one sampled stage, three tiles in a row
+.include $ROOT/spice/tile.spice
+.include $ROOT/benches/drivers.spice
+
+* vctrl for D = 120 ps at tt, and vctrlp as the trim_dac mirror gives it there
+.param control=0.9767 control_p=0.349
+.csparam half={vdd/2}
+
+vdd vdd 0 {vdd}
+
+* control voltages from sources through the tap-tree impedance and the
+* decoupling capacitors. The mirror and the string are held out because
+* their draw moves every stage of a channel alike and the trim removes it.
+vcontrol control_source 0 {control}
+rcontrol control_source vctrl 20k
+xdecouple0 vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xdecouple1 vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+vcontrol_p control_p_source 0 {control_p}
+rcontrol_p control_p_source vctrlp 2k
+xdecouple_p0 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xdecouple_p1 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+
+* event pin to the two aligners
+vevent event_source 0 pulse(0 {vdd} 0.2n 50p 50p 5n 10n)
+xevent_pin event_source event vdd 0 pin_driver
+xslow_align event slow_y slow_yb vdd 0 edge_aligner
+xfast_align event fast_y fast_yb vdd 0 edge_aligner
+
+* launch cells and the unsampled fixed stage
+xlaunch_slow0 slow_y slow_yb ls0 lsb0 vdd 0 fixed_cell
+xlaunch_slow1 slow_y slow_yb ls1 lsb1 vctrl vctrlp vdd 0 launch1
+xlaunch_slow2 slow_y slow_yb ls2 lsb2 vctrl vctrlp vdd 0 launch2
+xlaunch_fast0 fast_y fast_yb lf0 lfb0 vdd 0 fixed_cell
+xlaunch_fast1 fast_y fast_yb lf1 lfb1 vdd 0 fixed_cell
+xlaunch_fast2 fast_y fast_yb lf2 lfb2 vdd 0 fixed_cell
+xfirst_slow0 ls0 lsb0 s0_0 sb0_0 vdd 0 fixed_cell
+xfirst_fast0 lf0 lfb0 f0_0 fb0_0 vdd 0 fixed_cell
+xfirst_slow1 ls1 lsb1 s1_0 sb1_0 vdd 0 fixed_cell
+xfirst_fast1 lf1 lfb1 f1_0 fb1_0 vdd 0 fixed_cell
+xfirst_slow2 ls2 lsb2 s2_0 sb2_0 vdd 0 fixed_cell
+xfirst_fast2 lf2 lfb2 f2_0 fb2_0 vdd 0 fixed_cell
+
+* three sampled tiles and a fourth as their load
+xstage1 s0_0 sb0_0 s0_1 sb0_1 f0_0 fb0_0 f0_1 fb0_1 q0_1
++ s1_0 sb1_0 s1_1 sb1_1 f1_0 fb1_0 f1_1 fb1_1 q1_1
++ s2_0 sb2_0 s2_1 sb2_1 f2_0 fb2_0 f2_1 fb2_1 q2_1
++ vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd 0 tile
+xstage2 s0_1 sb0_1 s0_2 sb0_2 f0_1 fb0_1 f0_2 fb0_2 q0_2
++ s1_1 sb1_1 s1_2 sb1_2 f1_1 fb1_1 f1_2 fb1_2 q1_2
++ s2_1 sb2_1 s2_2 sb2_2 f2_1 fb2_1 f2_2 fb2_2 q2_2
++ vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd 0 tile
+xstage3 s0_2 sb0_2 s0_3 sb0_3 f0_2 fb0_2 f0_3 fb0_3 q0_3
++ s1_2 sb1_2 s1_3 sb1_3 f1_2 fb1_2 f1_3 fb1_3 q1_3
++ s2_2 sb2_2 s2_3 sb2_3 f2_2 fb2_2 f2_3 fb2_3 q2_3
++ vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd 0 tile
+xstage4 s0_3 sb0_3 s0_4 sb0_4 f0_3 fb0_3 f0_4 fb0_4 q0_4
++ s1_3 sb1_3 s1_4 sb1_4 f1_3 fb1_3 f1_4 fb1_4 q1_4
++ s2_3 sb2_3 s2_4 sb2_4 f2_3 fb2_3 f2_4 fb2_4 q2_4
++ vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd 0 tile
+
+.control
+set num_threads=1
+option klu
+save s0_1 sb0_1 s0_2 sb0_2 s0_3 f0_1 fb0_1 f0_2 fb0_2 f0_3
+save s1_1 s1_3 f1_1 f1_3 s2_1 s2_3 f2_1 f2_3
+tran 1p 2n 0 5p
+
+* The halves of a controlled cell have no keepers, so the edge on the
+* sampled wire y of tile 3 comes through yb of tile 2 from y of tile 1.
+* The 50 % points of the wire between them split the two halves unevenly,
+* so each channel's figure is the vernier difference of that two-stage
+* path, scaled by 1/sqrt(2) to give the sigma of one stage.
+let channel = 0
+while channel < 3
+  let slow_in = -1
+  let slow_out = -1
+  let fast_in = -1
+  let fast_out = -1
+  set slow_in_node = "s{$&channel}_1"
+  set slow_out_node = "s{$&channel}_3"
+  set fast_in_node = "f{$&channel}_1"
+  set fast_out_node = "f{$&channel}_3"
+  meas tran slow_in when v($slow_in_node)=half rise=1
+  meas tran slow_out when v($slow_out_node)=half rise=1
+  meas tran fast_in when v($fast_in_node)=half rise=1
+  meas tran fast_out when v($fast_out_node)=half rise=1
+  if slow_in < 0 or slow_out < 0 or fast_in < 0 or fast_out < 0
+    echo "error: channel $&channel has a line that did not switch"
+    quit 1
+  end
+  let slow_ps = (slow_out - slow_in)*1e12
+  let fast_ps = (fast_out - fast_in)*1e12
+  let diff_ps = (slow_ps - fast_ps)/sqrt(2)
+  if channel = 0
+    echo "stage_diff_ps = $&diff_ps"
+    echo "slow_pair_ps = $&slow_ps"
+    echo "fast_pair_ps = $&fast_ps"
+    let slow_wire_1 = slow_in
+    let fast_wire_1 = fast_in
+  else
+    echo "stage_diff{$&channel}_ps = $&diff_ps"
+  end
+  let channel = channel + 1
+end
+
+* halves of the tile 2 stage of channel 0, and the step between the
+* sampled wires of tiles 1 and 2, which also carries the skew of y and yb
+let slow_rise_in = -1
+let slow_rise_out = -1
+let slow_fall_out = -1
+let fast_rise_in = -1
+let fast_rise_out = -1
+let fast_fall_out = -1
+meas tran slow_rise_in when v(sb0_1)=half fall=1
+meas tran slow_rise_out when v(s0_2)=half rise=1
+meas tran slow_fall_out when v(sb0_2)=half fall=1
+meas tran fast_rise_in when v(fb0_1)=half fall=1
+meas tran fast_rise_out when v(f0_2)=half rise=1
+meas tran fast_fall_out when v(fb0_2)=half fall=1
+if slow_rise_in < 0 or slow_rise_out < 0 or slow_fall_out < 0 or fast_rise_in < 0 or fast_rise_out < 0 or fast_fall_out < 0
+  echo "error: a wire of tile 2 did not switch"
+  quit 1
+end
+let rise_half_ps = ((slow_rise_out - slow_rise_in) - (fast_rise_out - fast_rise_in))*1e12
+let fall_half_ps = ((slow_fall_out - slow_wire_1) - (fast_fall_out - fast_wire_1))*1e12
+let wire_step_ps = ((slow_rise_out - slow_wire_1) - (fast_rise_out - fast_wire_1))*1e12
+echo "rise_half_diff_ps = $&rise_half_ps"
+echo "fall_half_diff_ps = $&fall_half_ps"
+echo "wire_step_diff_ps = $&wire_step_ps"
+.endc
+.end

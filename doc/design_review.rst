@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and again later by reading the plan against the specification. Each finding below states the failing case as found, its severity, what the design does about it and what covers it now. A finding whose cover is listed as pending stands in ``signoff/pending`` until that bench or part exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Slow lines that follow the event pins read a 2 ns START pulse caught 3 ns before its edge as 50 instead of 76 (26 LSB low), and STOP pulses without a START switch the STOP slow lines.
+     - serious
+     - Each interpolator has an event latch whose output launches the slow lines and holds until the clear. The STOP latch takes the START latch's output as its data.
+     - ``convert`` and ``function`` benches, driven by 1 ns event pulses through pin drivers; logic bench case with STOP pulses before any START.
+   * - R2
+     - Omega carried the uncancelled latch and FF2 delays and one aligner: 10 to 15 LSB against a window that ends at 10. Events just after a capture lost 2 to 5 LSB.
+     - serious
+     - The slow path mirrors the fast one (aligner, two fixed cells, replica FF2, aligner), so Omega is twice D plus FF1's setup time.
+     - ``selector`` bench, Omega between 5 and 8 LSB as a goal at every corner (pending while it is over 8 LSB).
+   * - R3
+     - A dynamic event latch left armed at ff_1v89_85 loses its node in about 1 us, so a false FIRED_S completes a false conversion about once a microsecond in the dark.
+     - serious
+     - The event latches, FF1, FF2 and the replica are static regenerative flip-flops (``sdff``) with an asynchronous clear.
+     - ``selector_idle`` bench at ff_1v89_85 (pending until it is short enough for CI).
+   * - R4
+     - Flip-flops that do not regenerate rest mid-rail when the event falls within a fraction of a picosecond of FF1's edge, and FIRED comes up to nanoseconds late.
+     - serious
+     - ``sdff`` has a strong cross-coupled master with a short pull-up boost after the clock edge. The TSPC samplers have a regenerative keeper on the output.
+     - ``selector_tau`` bench, FF1 data edge swept in 0.05 ps steps at ss_1v71_m20, resolution time constant at most 30 ps as a goal.
+   * - R5
+     - A 7-bit DAC between the rails could not hold D to 0.5 % over corners, and channels rounding apart gave fine INL near 2 LSB.
+     - serious
+     - The string's foot is a replica of the starving nfet, so VCTRL follows threshold, temperature and supply. Taps are shaped around the trimmed code. The untrimmed spread of D against VCTRL was measured before the string was sized.
+     - ``dac`` bench (span and step as goals), ``arrival`` bench (period and mean LSB rows) at every corner.
+   * - R6
+     - The trim procedure used transitions that leave the window, hid the trimmed channel behind a majority, and needed days of CPU per corner.
+     - serious
+     - The procedure reads raw channel counts in MODE 1 to 3 and places every transition inside Omega + 3 to Omega + 97 LSB. The logic provides the raw counts.
+     - Logic bench cases for MODE 1 to 3. The trim procedure itself is not built yet and stands in the pending list.
+   * - R7
+     - N1 reaches 64 and 65 from 252 to 256 ns, so a wrapping 6-bit counter failed 75 % of START phases at 255 ns.
+     - serious
+     - The coarse counter keeps its carry, so N1 reaches 65, and OVERFLOW comes only after 66 periods.
+     - Logic bench cases at 252, 255 and 256 ns over eight START phases each.
+   * - R8
+     - The whole-macro error and the fine INL had no written budget, and unequal drive into stage 1 and unbudgeted launch offsets took both over their limits.
+     - serious
+     - Budgets are written in the datasheet's design section. One unsampled fixed stage follows the launch cells, and each channel's launch offset is printed by the arrival bench.
+     - ``arrival`` bench (fine INL and launch offsets), ``convert`` bench (whole-macro error).
+   * - R9
+     - The CPU time of the whole-macro runs was a guess, and CI could pass its time limit.
+     - serious
+     - The whole-macro runs start armed, stop one conversion after VALID and save only the vectors that they read. Every bench's CPU time is measured and listed in the README.
+     - CPU time table in the README.
+   * - R10
+     - A per-stage sigma budget of 2.83 ps against the 3.0 ps row fails one draw in three, since a 30-sample sigma carries 13 % of its own error.
+     - moderate
+     - Controlled cell 2.1 ps and fixed cell 1.2 ps, 2.42 ps in all.
+     - ``mismatch`` bench, 30 fixed-seed samples.
+   * - R11
+     - A VCTRL kickback rule of 0.5 mV needed about 200 pF for each VCTRL.
+     - moderate
+     - The rule limits the change of D that one conversion causes, and the decoupling capacitors are sized from it (see S3 for the whole line).
+     - ``dac`` bench, kickback as a goal.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - A START in the re-arm wait after VALID is held by an event latch that is already live, while the logic is not yet watching, so a valid code comes out 100 to 200 LSB low.
+     - serious
+     - The logic holds both clears low for the whole dead time and releases them on the edge at which it starts watching FIRED_S.
+     - Logic bench case with STARTs throughout the dead time.
+   * - S2
+     - With FIRED taken from FF1, an FF1 decision late enough to miss FF2 moves the fast lines by one period while N1 does not follow, so the code is 100 LSB high.
+     - serious
+     - FIRED_S and FIRED_P are taken from FF2, the flip-flop that launches the fast lines, so N1 and N2 follow the same decision.
+     - Logic bench case with late FF1 decisions; ``selector_late`` bench (pending until it runs).
+   * - S3
+     - A kickback allowance of 0.05 LSB for each stage adds up along the 36 stages that share one VCTRL, to about 1.6 LSB, and builds up at the full rate.
+     - serious
+     - The kickback allowance is 0.05 LSB for the delay of a whole line, with the conversions repeated at 5 Mconversions/s.
+     - ``dac`` bench, kickback as a goal.
+   * - S4
+     - The trim procedure takes channel 0's offset from one transition whose position depends on the untrimmed D, so a part starting at 138 ps settles 1.1 % off.
+     - serious
+     - The procedure must trim channel 0 first, locate the lower transition again at the new words after each search, and repeat until no word changes, tested from both ends of the span.
+     - Not built yet; the rule is part of the trim procedure's description in the pending list.

@@ -1,0 +1,138 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. .. benches measure.tcl]
+
+proc arrival_text {lsb_ps {swap 0} {skip {}} {bends {}}} {
+    set lines [list "record launch 1e-09 2e-09"]
+    for {set channel 0} {$channel < 3} {incr channel} {
+        for {set stage 1} {$stage <= 36} {incr stage} {
+            if {[list $channel $stage] eq $skip} continue
+            set threshold [expr {((3*$stage + $channel) * $lsb_ps + 7.0) * 1e-12}]
+            foreach bend $bends {
+                if {[lindex $bend 0] == $channel && [lindex $bend 1] == $stage} {
+                    set threshold [expr {$threshold + [lindex $bend 2] * 1e-12}]
+                }
+            }
+            set fast [expr {2e-09 + $stage * 60e-12}]
+            set slow [expr {1e-09 + $stage * 60e-12 + $threshold}]
+            if {$swap} {lassign [list $fast $slow] slow fast}
+            lappend lines "record arrival $channel $stage $slow $fast"
+        }
+    }
+    return [join $lines \n]
+}
+
+proc figure {figures name} {
+    return [dict get $figures $name]
+}
+
+test arrival-ramp {an exact ramp of 40 ps reads 100 LSB a period and no INL} -body {
+    set figures [arrival_figures [arrival_text 40.0]]
+    list [format %.4f [figure $figures period_lsb]] [format %.4f [figure $figures lsb_ps]] \
+        [format %.4f [figure $figures inl_lsb]] [format %.3f [figure $figures launch_offset1_lsb]] \
+        [format %.3f [figure $figures launch_offset2_lsb]]
+} -result {100.0000 40.0000 0.0000 1.000 2.000}
+
+test arrival-doubled {a doubled LSB reads half the periods} -body {
+    format %.3f [figure [arrival_figures [arrival_text 80.0]] period_lsb]
+} -result 50.000
+
+test arrival-swapped {swapped slow and fast edges are refused} -body {
+    arrival_figures [arrival_text 40.0 1]
+} -returnCodes error -match glob -result {thresholds fall with stage*}
+
+test arrival-missing {a missing stage is refused} -body {
+    arrival_figures [arrival_text 40.0 0 {1 17}]
+} -returnCodes error -match glob -result {*stage*}
+
+test arrival-garbled {a value that is no number is refused} -body {
+    arrival_figures [string map {"record arrival 2 5 " "record arrival 2 5 x"} [arrival_text 40.0]]
+} -returnCodes error -match glob -result {*no number*}
+
+test arrival-no-launch {a log without its launch record is refused} -body {
+    arrival_figures [string map {"record launch" "launch"} [arrival_text 40.0]]
+} -returnCodes error -match glob -result {expected one launch record*}
+
+test arrival-worst-larger-low {of a small rise and a larger fall, the fall sets INL} -body {
+    set figures [arrival_figures [arrival_text 40.0 0 {} {{0 5 16.0} {2 30 -32.0}}]]
+    expr {[figure $figures inl_lsb] > 0.7 && [figure $figures inl_lsb] < 0.85}
+} -result 1
+
+test arrival-worst-larger-high {of a larger rise and a small fall, the rise sets INL} -body {
+    set figures [arrival_figures [arrival_text 40.0 0 {} {{0 5 32.0} {2 30 -16.0}}]]
+    expr {[figure $figures inl_lsb] > 0.7 && [figure $figures inl_lsb] < 0.85}
+} -result 1
+
+test arrival-worst-small {bends of half the size read about half the INL} -body {
+    set figures [arrival_figures [arrival_text 40.0 0 {} {{0 5 8.0} {2 30 -16.0}}]]
+    expr {[figure $figures inl_lsb] > 0.35 && [figure $figures inl_lsb] < 0.43}
+} -result 1
+
+test convert-error {a code one LSB above the interval reads an error of 1} -body {
+    figure [convert_figures "record code 2749" 109.92] error_lsb
+} -result 1.0
+
+test convert-error-below {a code below the interval reads a positive error} -body {
+    format %.3f [figure [convert_figures "record code 2745" 109.915] error_lsb]
+} -result 2.875
+
+test convert-no-code {a log without a code is refused} -body {
+    convert_figures "record valid 1" 110
+} -returnCodes error -match glob -result {expected one code record*}
+
+test convert-garbled {a code that is no number is refused} -body {
+    convert_figures "record code 27x9" 110
+} -returnCodes error -match glob -result {*no number*}
+
+test convert-two {two codes are refused} -body {
+    convert_figures "record code 1\nrecord code 2" 110
+} -returnCodes error -match glob -result {expected one code record*}
+
+test power-read {supply currents give milliwatts} -body {
+    set figures [power_figures "record power 0.0008 0.0002"]
+    list [format %.3f [figure $figures core_mw]] [format %.3f [figure $figures logic_interface_mw]]
+} -result {0.800 0.200}
+
+test power-sign {power fed back into the supply is refused} -body {
+    power_figures "record power -0.0008 0.0002"
+} -returnCodes error -match glob -result {*not drawn*}
+
+test power-missing {a log without a power record is refused} -body {
+    power_figures "record code 12"
+} -returnCodes error -match glob -result {expected one power record*}
+
+test drift-read {an LSB 4 % longer than at the reference reads 4 %} -body {
+    format %.3f [figure [drift_figures [arrival_text 41.6] [arrival_text 40.0]] lsb_drift_pct]
+} -result 4.000
+
+test drift-shorter {an LSB 4 % shorter also reads 4 %} -body {
+    format %.3f [figure [drift_figures [arrival_text 38.4] [arrival_text 40.0]] lsb_drift_pct]
+} -result 4.000
+
+test drift-missing {a reference without arrival records is refused} -body {
+    drift_figures [arrival_text 40.0] "record launch 1e-09 2e-09"
+} -returnCodes error -match glob -result {*too few*}
+
+test words-read {a words file gives three words} -setup {
+    set path [makeFile "# design-time words\ntrim0 64\ntrim1 65\ntrim2 63\n" words.tmp]
+} -body {
+    trim_words $path
+} -cleanup {removeFile words.tmp} -result {64 65 63}
+
+test words-truncated {a words file without channel 2 is refused} -setup {
+    set path [makeFile "trim0 64\ntrim1 65\n" words.tmp]
+} -body {
+    trim_words $path
+} -cleanup {removeFile words.tmp} -returnCodes error -match glob -result {no word for channel 2*}
+
+test words-range {a word past 127 is refused} -setup {
+    set path [makeFile "trim0 64\ntrim1 128\ntrim2 3\n" words.tmp]
+} -body {
+    trim_words $path
+} -cleanup {removeFile words.tmp} -returnCodes error -match glob -result {*out of range*}
+
+test words-missing {a missing words file is refused} -body {
+    trim_words /nonexistent/tt.words
+} -returnCodes error -match glob -result {no trim words*}
+
+cleanupTests

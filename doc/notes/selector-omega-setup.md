@@ -1,0 +1,9 @@
+# Omega was not the sdff setup time
+
+With the slow path of aligner, two fixed cells and a replica sdff, Omega read 9.3 LSB at tt and 12.1 LSB at ss_1v71_m20, against the specification's window of 5 to 8 LSB for Omega less the sampler offset. The rest after two D was first put down to the setup time of the first flip-flop. Measured alone, that setup time is only 36 to 42 ps at all three corners, and 54 to 83 ps in place, where its clock comes through the clock driver and its wire.
+
+A breakdown of every delay in both paths at tt showed the larger part elsewhere. The clkd drivers took the slow edge of the second controlled cell and were 86 ps slower than the clk drivers. The bench had also set VCTRL so that the two controlled cells of the clock path exceeded two fixed cells by 240 ps, which is not the D of a line, where every controlled cell is driven by a controlled cell and loaded by the next stage and a sampler.
+
+The bench now sets VCTRL for D = 120 ps in a short line of its own, and the clock path reproduces line conditions: a first controlled cell gives the delay cells a slow input edge, sampler gates and 1.5 fF wires load them, and a fixed cell after them gives the drivers a sharp edge. The slow path carries the same first and end cells with fixed cells in between. Two delay cells outside a line still showed about 60 ps less than two D, so an unmirrored two-inverter buffer ahead of the clkd drivers makes it up. Omega then reads 6.14 to 6.34 LSB over the three corners, and the rest after two D stays between 6 and 13 ps.
+
+D must be taken over two stages. A controlled cell has no keepers, so the two wires of a pair form two chains that alternate edges, and the time from stage 2 to stage 3 compares the two chains instead of giving one stage delay. Measured that way, the first calibration settled on the wrong VCTRL at ss_1v71_m20.

@@ -1,0 +1,53 @@
+# Untrimmed spread of the controlled stage
+
+The trim DAC is sized from the excess delay D of one controlled stage over one fixed stage, measured against VCTRL before any trim. The testbench benches/spread.sp runs a line of nine tiles (spice/tile.spice), so every stage carries the loads it has in the interpolator: the sampler and the dummy sampler gates, the dummy clock gates and 1.5 fF of estimated wire on each output. Channel 0 of each tile is launched through a 1 kOhm source, two kit inverters and the unsampled fixed stage, and channels 1 and 2 rest on the same control voltages. VCTRL comes from a source through 1 kOhm, and VCTRLP from the trim_mirror subcircuit of trim_dac, so the bench and the DAC share one mirror. D is the per-stage delay of the controlled line less that of the fixed line, timed on the rising y edges from tile 2 to tile 8. These six stages hold three odd and three even stages, and their odd-minus-even difference is printed as the alternation (see the line-pair-skew note).
+
+The table was made by `signoff sim signoff/dev-dac.toml spread` at each corner with the schematic cells, one run per corner of about 2 minutes on one core. VCTRL was swept from 0.850 V to 1.250 V in 25 mV steps, and the VCTRL giving D = 120 ps was then found by ten bisection steps.
+
+| VCTRL (V) | D at tt (ps) | D at ss_1v71_m20 (ps) | D at ff_1v89_85 (ps) | Alternation at tt (ps) | Alternation at ss_1v71_m20 (ps) | Alternation at ff_1v89_85 (ps) |
+|---|---|---|---|---|---|---|
+| 0.850 | 280.8 | 361.5 | 280.1 | -67.9 | -77.1 | -31.7 |
+| 0.875 | 230.2 | 289.4 | 233.4 | -56.1 | -60.5 | -26.9 |
+| 0.900 | 191.9 | 236.4 | 196.7 | -46.9 | -47.0 | -23.3 |
+| 0.925 | 162.3 | 196.8 | 167.8 | -38.6 | -34.0 | -19.5 |
+| 0.950 | 139.2 | 167.0 | 144.7 | -31.5 | -21.2 | -17.0 |
+| 0.975 | 121.1 | 144.6 | 126.1 | -23.5 | -7.6 | -14.1 |
+| 1.000 | 106.8 | 127.6 | 110.8 | -16.0 | +7.1 | -11.5 |
+| 1.025 | 95.4 | 114.4 | 98.5 | -7.6 | +20.8 | -8.5 |
+| 1.050 | 86.3 | 104.1 | 88.3 | +0.9 | +33.2 | -4.8 |
+| 1.075 | 79.1 | 95.9 | 80.2 | +9.0 | +44.4 | -1.1 |
+| 1.100 | 73.2 | 89.3 | 73.5 | +16.7 | +54.6 | +3.2 |
+| 1.125 | 68.2 | 83.9 | 67.8 | +24.0 | +63.1 | +6.4 |
+| 1.150 | 64.1 | 79.2 | 63.1 | +29.4 | +70.0 | +12.2 |
+| 1.175 | 60.6 | 75.2 | 59.4 | +35.1 | +76.0 | +16.1 |
+| 1.200 | 57.6 | 71.8 | 55.9 | +39.7 | +80.7 | +20.4 |
+| 1.225 | 54.9 | 68.8 | 52.9 | +43.7 | +84.4 | +23.7 |
+| 1.250 | 52.6 | 66.1 | 50.5 | +47.0 | +87.4 | +27.1 |
+
+| Corner | VCTRL for D = 120 ps | Slope of D there | Fixed stage delay | VCTRLP there |
+|---|---|---|---|---|
+| tt | 0.9767 V | 0.50 %/mV | 60.8 ps | 0.349 V |
+| ss_1v71_m20 | 1.0138 V | 0.44 %/mV | 76.2 ps | 0.215 V |
+| ff_1v89_85 | 0.9842 V | 0.52 %/mV | 52.4 ps | 0.473 V |
+
+At a fixed VCTRL the three corners differ by 37 mV, which at tt is about 18% of D. The slow corner needs the highest VCTRL, and the hot fast corner needs slightly more than typical, because the starving nfet runs near its zero temperature coefficient point at D = 120 ps.
+
+## Mirror
+
+trim_mirror is a replica of the starving pair of ctrl_cell: an nfet of W = 2 um, L = 1 um on VCTRL into a diode-connected pfet of L = 1 um. Its pfet is 4.6 um wide, against 4 um in the cell, so that the pfet-starved edges run at about 87% of the nfet current. That width balances the alternation of the odd and even stages over the three corners, since the two wires of a controlled pair are not tied together. Each mirror draws about 35 uA at the trimmed code at tt, so the three draw 105 uA, about half of the 205 uA of the previous mirror with L = 0.5 um. A half-size pair (nfet W = 1 um into pfet W = 2 um) would save another 52 uA, but its narrow devices move VCTRLP by +7 mV at ss_1v71_m20 and -10 mV at ff_1v89_85 against the full pair, which adds about 7 ps to the worst alternation, so the full pair was kept.
+
+## String built from it
+
+res_string is one res_high_po string from vdd through an upper end (13 segments of W = 0.69 um, L = 20 um and one of L = 13.7 um), 127 tap segments of W = 5.73 um, and a lower end (four of L = 20 um and one of L = 7.45 um) to a diode-connected replica of the starving nfet (W = 2 um, L = 1 um). It carries 4.9 uA at tt, 4.0 uA at ss_1v71_m20 and 6.1 uA at ff_1v89_85. The 128 taps are tap0 (highest voltage, shortest D) to tap127, and word k selects tap k, so a larger word gives a larger delay.
+
+Each tap segment length sets its step. The short segments (L = 0.61 um to 1.47 um) run from word 27 to word 106, which holds the D = 120 ps word of all three corners with 4 mV to spare, and each is sized to give a step of 0.30% of D under the local slope of the corner whose D = 120 ps point lies nearest. Outside that region the segments grow by 10.4% a word up to L = 38.8 um at the top and L = 13.6 um at the bottom, so that every corner keeps at least 25% of D on either side of its trimmed word.
+
+| Corner | Taps (V) | D at word 0 | D at word 127 | Span | Word for D = 120 ps | Step there |
+|---|---|---|---|---|---|---|
+| tt | 1.1323 to 0.9341 | 67.5 ps | 154.2 ps | -43.8 / +28.5% | 97 | 0.27% |
+| ss_1v71_m20 | 1.1159 to 0.9369 | 86.1 ps | 182.6 ps | -28.3 / +52.1% | 30 | 0.30% |
+| ff_1v89_85 | 1.1500 to 0.9337 | 63.5 ps | 160.3 ps | -47.1 / +33.6% | 89 | 0.31% |
+
+These figures come from benches/dac.sp, which sets the word of channel 1 and times nine tiles on the VCTRL and VCTRLP that trim_dac delivers, with the starving gates of the other cells held still as loads.
+
+The design-time words of trim/ (93 at tt, 27 at ss_1v71_m20, 87 at ff_1v89_85) sit two to four words below the word that the dac testbench finds, because the lines of the whole interpolator run slightly faster at a given VCTRL than the nine probe tiles. Each was checked with one arrival run at its corner, and the three channels there differ by less than 0.1 ps in D, so one word serves all three.
