@@ -24,12 +24,12 @@ First review
      - Omega carried the uncancelled latch and FF2 delays and one aligner: 10 to 15 LSB against a window that ends at 10. Events just after a capture lost 2 to 5 LSB.
      - serious
      - The slow path mirrors the fast one (aligner, two fixed cells, replica FF2, aligner), so Omega is twice D plus FF1's setup time.
-     - ``selector`` bench, Omega between 5 and 8 LSB as a goal at every corner (pending while it is over 8 LSB).
+     - ``selector`` bench, Omega between 5 and 8 LSB as a goal at every corner (6.14 to 6.34 LSB on the schematic).
    * - R3
      - A dynamic event latch left armed at ff_1v89_85 loses its node in about 1 us, so a false FIRED_S completes a false conversion about once a microsecond in the dark.
      - serious
      - The event latches, FF1, FF2 and the replica are static regenerative flip-flops (``sdff``) with an asynchronous clear.
-     - ``selector_idle`` bench at ff_1v89_85 (pending until it is short enough for CI).
+     - ``selector_idle`` bench: event latch, FF1 and FF2 armed for 10 us with the clock held still, then one START, at every corner.
    * - R4
      - Flip-flops that do not regenerate rest mid-rail when the event falls within a fraction of a picosecond of FF1's edge, and FIRED comes up to nanoseconds late.
      - serious
@@ -54,7 +54,7 @@ First review
      - The whole-macro error and the fine INL had no written budget, and unequal drive into stage 1 and unbudgeted launch offsets took both over their limits.
      - serious
      - Budgets are written in the datasheet's design section. One unsampled fixed stage follows the launch cells, and each channel's launch offset is printed by the arrival bench.
-     - ``arrival`` bench (fine INL and launch offsets), ``convert`` bench (whole-macro error).
+     - ``arrival`` bench (fine INL and launch offsets), ``convert`` bench (whole-macro error). Fine INL still misses 1.0 LSB at every corner, because the two halves of a controlled pair run as separate chains and stages alternate; it stands in the pending list.
    * - R9
      - The CPU time of the whole-macro runs was a guess, and CI could pass its time limit.
      - serious
@@ -69,7 +69,7 @@ First review
      - A VCTRL kickback rule of 0.5 mV needed about 200 pF for each VCTRL.
      - moderate
      - The rule limits the change of D that one conversion causes, and the decoupling capacitors are sized from it (see S3 for the whole line).
-     - ``dac`` bench, kickback as a goal.
+     - ``dac_kickback`` bench, kickback as a goal.
 
 Second review
 -------------
@@ -92,12 +92,12 @@ Second review
      - With FIRED taken from FF1, an FF1 decision late enough to miss FF2 moves the fast lines by one period while N1 does not follow, so the code is 100 LSB high.
      - serious
      - FIRED_S and FIRED_P are taken from FF2, the flip-flop that launches the fast lines, so N1 and N2 follow the same decision.
-     - Logic bench case with late FF1 decisions; ``selector_late`` bench (pending until it runs).
+     - Logic bench case with late FF1 decisions; ``selector_late`` bench, which finds FF1's balance point by bisection and checks that FIRED and the fast launch move one period together.
    * - S3
      - A kickback allowance of 0.05 LSB for each stage adds up along the 36 stages that share one VCTRL, to about 1.6 LSB, and builds up at the full rate.
      - serious
      - The kickback allowance is 0.05 LSB for the delay of a whole line, with the conversions repeated at 5 Mconversions/s.
-     - ``dac`` bench, kickback as a goal.
+     - ``dac_kickback`` bench, kickback of a whole line over four conversions at 200 ns as a goal (met at tt and ss_1v71_m20, 0.072 LSB at ff_1v89_85 stands in the pending list).
    * - S4
      - The trim procedure takes channel 0's offset from one transition whose position depends on the untrimmed D, so a part starting at 138 ps settles 1.1 % off.
      - serious
