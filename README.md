@@ -34,19 +34,27 @@ N1 is the number of clock periods between the two selected edges, N2 the START i
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is extracted yet), simulated by `signoff sim` of the named bench, with the trim words in `trim/`. The full table of each sign-off run is in `build/signoff/aldvern/` after `make test`.
+Every figure below is from the schematic netlists (no layout is extracted yet), with the design-time trim words in `trim/`. The full table of a sign-off run is in `build/signoff/aldvern/` after `make test`.
 
-| Figure | Limit | tt | ss_1v71_m20 | ff_1v89_85 | Run |
+| Figure | Limit | tt | ss_1v71_m20 | ff_1v89_85 | Bench |
 |---|---|---|---|---|---|
-| period_lsb, LSB | 99.5 to 100.5 | 100.09 | 99.99 | 100.14 | arrival |
-| lsb_ps (mean LSB), ps | 39.8 to 40.2 | 39.96 | 40.00 | 39.95 | arrival |
-| inl_lsb (fine INL), LSB | at most 1.0 | 1.41 | 1.06 | 1.13 | arrival |
-| stage_diff_ps (stage sigma), ps | at most 3.0 | 6.02 (30 samples) | | | mismatch |
-| rms_ps (jitter, an estimate from .noise), ps | at most 6 | 2.79 | | | jitter |
-| omega_lsb, LSB | 5 to 8 (goal) | 6.22 | 6.34 | 6.14 | selector |
-| ff1_tau_ps, ps | at most 30 (goal) | | 20.8 | | selector_tau |
-| step_pct (DAC step at the trimmed code), % | at most 0.35 (goal) | 0.27 | 0.30 | 0.31 | dac |
-| kickback_lsb, LSB | at most 0.05 (goal) | 0.031 | 0.025 | 0.072 | dac_kickback |
+| function.error_lsb at 109.915 ns, LSB | at most 2 | 0.875 (code 2747) | | | function |
+| function.error_lsb at 99.893 ns, LSB | at most 2 | 0.325 (code 2497) | 0.325 (code 2497) | 1.325 (code 2496) | function |
+| convert.error_lsb at 2.5 ns, LSB | at most 2 | 2.5 (one run outside CI) | not run | not run | convert |
+| arrival.period_lsb, LSB | 99.5 to 100.5 | 100.09 | 99.99 | 100.14 | arrival |
+| arrival.lsb_ps (mean LSB), ps | 39.8 to 40.2 | 39.96 | 40.00 | 39.95 | arrival |
+| arrival.inl_lsb (fine INL), LSB | at most 1.0 | 1.41 | 1.06 | 1.13 | arrival |
+| launch offsets of channels 1 and 2, LSB | 1 and 2 | 0.94, 1.78 | 1.05, 1.94 | 0.89, 1.78 | arrival |
+| mismatch.stage_diff_ps (sigma of 30 samples), ps | at most 3.0 | 6.02 | | | mismatch |
+| jitter.rms_ps (an estimate from .noise), ps | at most 6 | 2.79 | | | jitter |
+| drift.lsb_drift_pct at 0 and 70 C with the 27 C words (stretch), % | at most 8 | 6.6, 12.3 | | | drift |
+| selector.omega_lsb (goal), LSB | 5 to 8 | 6.22 | 6.34 | 6.14 | selector |
+| selector_tau.ff1_tau_ps (goal), ps | at most 30 | | 20.8 | | selector_tau |
+| dac.step_pct at the trimmed code (goal), % | at most 0.35 | 0.27 | 0.30 | 0.31 | dac |
+| dac.span_low_pct, dac.span_high_pct (goal), % | at least 25 | 43.8, 28.5 | 28.3, 52.1 | 47.1, 33.6 | dac |
+| dac_kickback.kickback_lsb over a whole line (goal), LSB | at most 0.05 | 0.031 | 0.025 | 0.072 | dac_kickback |
+
+The function, arrival, mismatch, jitter and drift figures are from one `signoff run` of the whole configuration through `.ci/run` on a clean clone (46 minutes on 8 cores). That run ended in SIGNOFF FAIL on its goals and faults checks, which were configured wrongly: goals read benches that signoff does not run, and the planted fault aimed at a goal. Both were changed after it (the goals stand in `signoff/pending` with a tool reason, and the planted fault now caps the coarse count at 63, which the logic bench catches with 18 failures), and the whole run was not repeated. The goal figures are from `signoff sim` runs of each bench at each corner made while designing, because signoff runs no bench that only goals read; `make goal-benches` repeats them. The power row and the whole-macro error row are not run in CI, because each whole-macro run holds about 8.4 GB while ngspice expands the kit's models, and the 14 such runs did not fit the 24 GB machine and the time limit together; `signoff/pending` gives the reasons and the one figure made.
 
 Rows that are not met, and parts of the specification that are not built, are listed with their figures and reasons in `signoff/pending`, which CI prints.
 
@@ -68,7 +76,24 @@ The machine must carry ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Ic
 
 ## CPU time
 
-CPU_TABLE
+CPU time of one run on one core, from the `.ci/run` run above unless marked. Runs that shared the machine with three whole-macro runs and swap ran about twice as slow as alone.
+
+| Bench | Runs in CI | Time of one run | Note |
+|---|---|---|---|
+| function (whole macro, 161 ns) | 4 | 44 to 45 min | four at once, with swap |
+| convert (whole macro, 54 ns at 2.5 ns) | not in CI | 16 min | alone; 14.5 min of it analysis |
+| power (whole macro, 230 ns) | not in CI | not run | |
+| arrival | 3 | 5 min; 1.6 to 2 min alone | |
+| drift | 2 | 3.8 to 4.7 min | two arrival decks each |
+| jitter | 1 | 2.2 min | |
+| mismatch | 30 samples | 3.6 s a sample | |
+| logic_bench | 1 | 23 s | Verilator build and run |
+| logic_reset | 1 | under 1 s | |
+| selector, selector_tau, selector_idle, selector_late | not run by signoff | 39 to 46 s, 43 s, 9 to 10 s, 80 to 94 s | alone, each corner |
+| dac, dac_kickback | not run by signoff | 2.6 to 3.1 min, 5.0 to 5.4 min | alone, each corner |
+| spread (make spread) | no | about 2 min a corner | alone |
+
+A whole-macro run holds about 8.4 GB from the moment ngspice has expanded the kit's models, so `.ci/run` adds swap and sets signoff's job count from memory and swap. The 110 ns whole-macro run at ss_1v71_m20 was not timed on its own; the nearest, the function run at 99.893 ns at ss_1v71_m20, took 45 minutes alongside three others.
 
 ## Layout of the repository
 
