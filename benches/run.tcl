@@ -1,5 +1,6 @@
 set root [pwd]
 source [file join $root benches measure.tcl]
+source [file join $root benches kit_bins.tcl]
 
 proc fail {message} {
     puts stderr "run.tcl: $message"
@@ -101,6 +102,12 @@ set lines [split $text \n]
 set title [lindex $lines 0]
 set body [join [lrange $lines 1 end] \n]
 set deck [file join $folder $bench.sp]
+write_deck $deck $title $header $body
+
+# kit models cut to the bins this deck selects
+if {[catch {kit_header $header $deck $folder} reduced]} {fail "kit models: $reduced"}
+lassign $reduced header dropped
+puts "kit models: $dropped bins that no instance of $bench.sp selects are left out"
 write_deck $deck $title $header $body
 set text [simulate $deck]
 

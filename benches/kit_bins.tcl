@@ -1,0 +1,216 @@
+# The kit's MOSFETs are subcircuits that hold every size bin as a .model card, and
+# ngspice copies all of them into each instance, about 0.8 MB a device. A whole-macro
+# deck therefore held 8.4 GB. kit_header writes a copy of the corner header whose
+# MOSFET subcircuits keep only the bins that some instance of the deck can select, so
+# ngspice picks the same card as before and every value in it is the kit's own.
+
+# value of a SPICE number with its scale suffix
+proc spice_number {text} {
+    set text [string tolower $text]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpfa])?[a-z]*$} $text -> mantissa suffix]} {
+        error "'$text' is not a number"
+    }
+    set factor [dict get {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 mil 25.4e-6 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} $suffix]
+    return [expr {double($mantissa) * $factor}]
+}
+
+# statements of a netlist: continuation, comment and blank lines join the line before
+proc spice_statements {text} {
+    set statements {}
+    set current {}
+    foreach line [split $text \n] {
+        if {$current ne "" && [regexp {^\s*([+*]|$)} $line]} {
+            lappend current $line
+            continue
+        }
+        if {$current ne ""} {lappend statements $current}
+        set current [list $line]
+    }
+    if {$current ne ""} {lappend statements $current}
+    return $statements
+}
+
+# one line of a statement, without comments and continuation marks
+proc statement_text {statement} {
+    set parts {}
+    foreach line $statement {
+        if {[regexp {^\s*\*} $line]} continue
+        lappend parts [regsub {^\s*\+} $line ""]
+    }
+    return [string tolower [join $parts " "]]
+}
+
+# files a netlist includes, itself first, leaving out the excluded ones
+proc netlist_files {path excluded} {
+    set files [list $path]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    foreach {line included} [regexp -all -inline -line -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $text] {
+        if {[file pathtype $included] ne "absolute"} {
+            set included [file join [file dirname $path] $included]
+        }
+        if {$included in $excluded || $included in $files} continue
+        if {![file readable $included]} {error "$path includes $included, which is missing"}
+        foreach file [netlist_files $included [concat $excluded $files]] {
+            if {$file ni $files} {lappend files $file}
+        }
+    }
+    return $files
+}
+
+# subcircuit a call line names: the last word before its parameters
+proc called_subcircuit {line} {
+    set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line "="]]
+    set name ""
+    foreach word [lrange $words 1 end] {
+        if {[string first "=" $word] >= 0} break
+        set name $word
+    }
+    return $name
+}
+
+# sizes of the kit MOSFETs that the deck's top level reaches through its subcircuits:
+# device -> list of {l w nf}, or "any" where a size is an expression known only in ngspice
+proc kit_sizes {files} {
+    set calls [dict create "" {}]
+    set current ""
+    foreach path $files {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        foreach statement [spice_statements $text] {
+            set line [statement_text $statement]
+            if {[regexp {^\s*\.subckt\s+(\S+)} $line -> name]} {
+                set current $name
+                dict set calls $current {}
+            } elseif {[regexp {^\s*\.ends} $line]} {
+                set current ""
+            } elseif {[regexp {^\s*x} $line]} {
+                dict lappend calls $current $line
+            }
+        }
+        set current ""
+    }
+    set sizes [dict create]
+    set reached [list ""]
+    for {set index 0} {$index < [llength $reached]} {incr index} {
+        foreach line [dict get $calls [lindex $reached $index]] {
+            set called [called_subcircuit $line]
+            if {![regexp {^sky130_fd_pr__[np]fet_\w+$} $called]} {
+                if {[dict exists $calls $called] && $called ni $reached} {lappend reached $called}
+                continue
+            }
+            set values {l 1 w 1 nf 1}
+            foreach {all name value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $line] {
+                if {$name in {l w nf}} {dict set values $name $value}
+            }
+            set size {}
+            foreach name {l w nf} {
+                if {[catch {spice_number [dict get $values $name]} number]} {
+                    set size any
+                    break
+                }
+                lappend size $number
+            }
+            if {$size eq "any"} {
+                dict set sizes $called any
+            } elseif {![dict exists $sizes $called]} {
+                dict set sizes $called [list $size]
+            } elseif {[dict get $sizes $called] ne "any" && $size ni [dict get $sizes $called]} {
+                dict lappend sizes $called $size
+            }
+        }
+    }
+    return $sizes
+}
+
+# can an instance of these sizes select a bin of this range; the bounds are widened by a
+# part in a million so that a rounding in ngspice can only keep a bin, never lose one
+proc bin_selected {range sizes scale} {
+    lassign $range lmin lmax wmin wmax
+    set slack 1e-6
+    foreach size $sizes {
+        lassign $size l w nf
+        set l [expr {$l * $scale}]
+        if {$l < $lmin * (1 - $slack) || $l > $lmax * (1 + $slack)} continue
+        foreach width [list [expr {$w * $scale}] [expr {$w * $scale / $nf}]] {
+            if {$width >= $wmin * (1 - $slack) && $width <= $wmax * (1 + $slack)} {return 1}
+        }
+    }
+    return 0
+}
+
+# a model file with the unselectable bins of the used MOSFET subcircuits left out
+proc reduce_models {text sizes scale} {
+    set kept {}
+    set device ""
+    set dropped 0
+    foreach statement [spice_statements $text] {
+        set line [statement_text $statement]
+        if {[regexp {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set device $name
+        } elseif {[regexp {^\s*\.ends} $line]} {
+            set device ""
+        } elseif {$device ne "" && [dict exists $sizes $device] && [dict get $sizes $device] ne "any"
+                  && [regexp {^\s*\.model\s} $line]} {
+            set range {}
+            foreach bound {lmin lmax wmin wmax} {
+                if {[regexp "\\m$bound\\s*=\\s*(\\S+)" $line -> value] && ![catch {spice_number $value} number]} {
+                    lappend range $number
+                }
+            }
+            if {[llength $range] == 4 && ![bin_selected $range [dict get $sizes $device] $scale]} {
+                incr dropped
+                continue
+            }
+        }
+        lappend kept [join $statement \n]
+    }
+    return [list [join $kept \n] $dropped]
+}
+
+# scale of instance sizes, from the first .option scale in the files
+proc netlist_scale {files} {
+    foreach path $files {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        if {[regexp -nocase -line {^\s*\.options?\s+(?:parser\s+)?scale\s*=\s*(\S+)} $text -> value]} {
+            return [spice_number $value]
+        }
+    }
+    return 1.0
+}
+
+# copy of the header, in folder, whose model files keep only the bins the deck can select
+proc kit_header {header deck folder} {
+    set kit_files [netlist_files $header {}]
+    set sizes [kit_sizes [netlist_files $deck [list $header]]]
+    set scale [netlist_scale $kit_files]
+    set handle [open $header]
+    set header_text [read $handle]
+    close $handle
+    set total 0
+    foreach path [lrange $kit_files 1 end] {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        if {![string match -nocase "*lmin*" $text]} continue
+        lassign [reduce_models $text $sizes $scale] reduced dropped
+        if {$dropped == 0} continue
+        set copy [file join $folder "kit_[file tail $path]"]
+        set out [open $copy w]
+        puts $out "* generated by benches/kit_bins.tcl from $path: $dropped bins that no instance selects are left out"
+        puts $out $reduced
+        close $out
+        set changed [regsub -all -line "^(\\.include\\s+\"?)[regsub -all {[][\\.*+?^$(){}|]} $path {\\&}](\"?\\s*)$" $header_text "\\1$copy\\2" header_text]
+        if {$changed != 1} {error "the header includes $path other than once"}
+        incr total $dropped
+    }
+    set copy [file join $folder kit_header.spice]
+    set out [open $copy w]
+    puts $out $header_text
+    close $out
+    return [list $copy $total]
+}
