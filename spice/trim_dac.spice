@@ -111,26 +111,12 @@ xtree vdd vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap1
 
 xmirror vctrl vctrlp vdd vss trim_mirror
 
-* decoupling
-* Most of the capacitance sits between vctrl and vctrlp. A running line raises vctrl and
-* lowers vctrlp by charges of opposite sign, which these capacitors cancel, and a common
-* move of both barely changes the delay.
-xdecouple0 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xdecouple1 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xdecouple2 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xdecouple3 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xdecouple4 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xdecouple5 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xdecouple6 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xdecouple7 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xdecouple_p0 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xdecouple_p1 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xdecouple_p2 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xdecouple_p3 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xdecouple_p4 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xdecouple_p5 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xdecouple_p6 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xdecouple_p7 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+* coupling
+* Every plate and every gate below it sits between vctrl and vctrlp, and none goes to a rail. A running
+* line raises vctrl and lowers vctrlp, which both speed it up; across these capacitors the two charges
+* mostly cancel, and the common move that is left barely changes the delay. The rails see only the line
+* gates and the channel-to-body capacitance of these gates, about 12 pF on vctrlp at ff_1v89_85.
+* With 32 pairs the worst corner, ff_1v89_85, reads 0.036 LSB, and 34 pairs only gain 0.001 LSB.
 xcouple0 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 xcouple1 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 xcouple2 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
@@ -155,47 +141,48 @@ xcouple20 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 xcouple21 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 xcouple22 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 xcouple23 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-* gate capacitance under the MIM capacitors, about 2.5 pF under each plate
-xgate0 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate1 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate2 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate3 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate4 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate5 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate6 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate7 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_p0 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_p1 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_p2 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_p3 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_p4 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_p5 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_p6 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_p7 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x0 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x1 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x2 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x3 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x4 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x5 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x6 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x7 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x8 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x9 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x10 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x11 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x12 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x13 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x14 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x15 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x16 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x17 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x18 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x19 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x20 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x21 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x22 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate_x23 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xcouple24 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcouple25 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcouple26 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcouple27 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcouple28 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcouple29 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcouple30 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcouple31 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+* Use low-threshold gates here: vctrl exceeds vctrlp by only 0.51 V at ff_1v89_85 and the body sits
+* 0.47 V below the channel, so a standard nfet is only partly inverted there (1.5 pF against 1.9 pF under a plate).
+xgate0 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate1 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate2 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate3 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate4 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate5 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate6 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate7 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate8 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate9 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate10 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate11 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate12 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate13 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate14 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate15 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate16 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate17 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate18 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate19 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate20 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate21 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate22 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate23 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate24 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate25 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate26 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate27 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate28 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate29 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate30 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xgate31 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
 .ends
 
 .subckt trim_dac trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim0_6 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5
