@@ -116,7 +116,7 @@ xmirror vctrl vctrlp vdd vss trim_mirror
 * line raises vctrl and lowers vctrlp, which both speed it up; across these capacitors the two charges
 * mostly cancel, and the common move that is left barely changes the delay. The rails see only the line
 * gates and the channel-to-body capacitance of these gates, about 12 pF on vctrlp at ff_1v89_85.
-* With 32 pairs the worst corner, ff_1v89_85, reads 0.036 LSB, and 34 pairs only gain 0.001 LSB.
+* 32 pairs read 0.028 to 0.036 LSB at the three corners; 34 gain only 0.001 LSB at ff_1v89_85.
 xcouple0 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 xcouple1 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 xcouple2 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
