@@ -38,7 +38,7 @@ kickback_lsb of the present design, each from `signoff sim signoff/aldvern.toml 
 
 The figures scatter by about 0.005 LSB with the order of the netlist. The same circuit with its instances in another order read 0.028 at tt, 0.029 at ss_1v71_m20 and 0.036 at ff_1v89_85, since the time steps differ and the reference line moved by 2 ps.
 
-Area per channel is 32 sites of 20 um x 20 um, each one plate over one gate, against 40 before: 38,400 um2 for the three channels instead of 48,000 um2.
+Area per channel is 32 sites of 20 um x 20 um, each one plate over one gate, against 40 before: 38,400 um2 for the three channels instead of 48,000 um2. Thirty sites read 0.038 LSB at ff_1v89_85, which leaves less room for the 0.005 LSB scatter, so 32 were kept.
 
 ## Earlier arrangements
 
@@ -52,6 +52,7 @@ With four MIM plates on each VCTRL and two on each VCTRLP, a line ran 45 ps (1.1
 | 5 standard pfets to vdd and 29 low-threshold nfets across, all 34 plates across | 34 | | | 0.041 | bench deck, capacitors replaced |
 | 34 low-threshold nfets and 34 plates across | 34 | | | 0.035 | bench deck, capacitors replaced |
 | 32 low-threshold nfets and 32 plates across | 32 | 0.028 | 0.029 | 0.036 | bench deck, capacitors replaced |
+| 30 low-threshold nfets and 30 plates across | 30 | 0.029 | | 0.038 | bench deck, capacitors replaced |
 
 A bench deck with its capacitors replaced is the deck that signoff writes for the kickback bench, with the capacitor section of trim_dac swapped, run by plain ngspice.
 
