@@ -23,18 +23,22 @@ convert: the whole macro on transistors with its logic in the loop, one interval
 .csparam logic_level={vddd}
 
 * supplies, named apart from the vdd and vddd parameters
+* The pin drivers stand for the circuits outside the macro and get supplies of their
+* own, so that the core's power holds only what flows into its own supply pins.
 vanalog analog_supply 0 {vdd}
 vlogic logic_supply 0 {vddd}
+vpins pin_supply 0 {vdd}
+vlogic_pins logic_pin_supply 0 {vddd}
 
 * pins
 vclock clock_source 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
-xclock_pin clock_source clk analog_supply 0 pin_driver
+xclock_pin clock_source clk pin_supply 0 pin_driver
 vstart start_source 0 pulse(0 {vdd} {start_ns*1n} 50p 50p 1n 1u)
-xstart_pin start_source start analog_supply 0 pin_driver
+xstart_pin start_source start pin_supply 0 pin_driver
 vstop stop_source 0 pulse(0 {vdd} {stop_ns*1n} 50p 50p 1n 1u)
-xstop_pin stop_source stop analog_supply 0 pin_driver
+xstop_pin stop_source stop pin_supply 0 pin_driver
 vreset reset_source 0 pwl(0 0 2n 0 2.05n {vddd})
-xreset_pin reset_source rst_n logic_supply 0 pin_driver
+xreset_pin reset_source rst_n logic_pin_supply 0 pin_driver
 xmode 0 0 logic_supply logic_supply mode_high mode_low sky130_fd_sc_hd__conb_1
 
 * trim pins come from the corner's words

@@ -58,7 +58,7 @@ First review
    * - R9
      - The CPU time of the whole-macro runs was a guess, and CI could pass its time limit.
      - serious
-     - The whole-macro runs start armed, stop one conversion after VALID and save only the vectors that they read. Every bench's CPU time is measured and listed in the README.
+     - The whole-macro runs start armed, stop one conversion after VALID and save only the vectors that they read, and each gets the kit's MOSFET models cut to the size bins that its devices select, which took a run from 8.4 GB to about 2.1 GB (``doc/notes/whole-macro-memory.md``). Every bench's CPU time is measured and listed in the README.
      - CPU time table in the README.
    * - R10
      - A per-stage sigma budget of 2.83 ps against the 3.0 ps row fails one draw in three, since a 30-sample sigma carries 13 % of its own error.

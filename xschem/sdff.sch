@@ -172,13 +172,14 @@ C {lab_pin.sym} 620 1400 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 620 1430 0 0 {name=l130 lab=bh}
 C {lab_pin.sym} 620 1370 0 0 {name=l131 lab=vdd}
 T {on only while the pair decides} 630 1380 0 0 0.2 0.2 {}
+T {gates on boost_n: on vss they tied m to mb through bh and drew 43 uA in every state} 930 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=Mbsa W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 880 1400 0 0 {name=l132 lab=vss}
+C {lab_pin.sym} 880 1400 0 0 {name=l132 lab=boost_n}
 C {lab_pin.sym} 920 1400 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 920 1430 0 0 {name=l134 lab=m}
 C {lab_pin.sym} 920 1370 0 0 {name=l135 lab=bh}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=Mbsb W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1600 0 0 {name=l136 lab=vss}
+C {lab_pin.sym} -20 1600 0 0 {name=l136 lab=boost_n}
 C {lab_pin.sym} 20 1600 0 0 {name=l137 lab=vdd}
 C {lab_pin.sym} 20 1630 0 0 {name=l138 lab=mb}
 C {lab_pin.sym} 20 1570 0 0 {name=l139 lab=bh}
