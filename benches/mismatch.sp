@@ -2,8 +2,10 @@ mismatch: vernier difference of one sampled stage, three tiles in a row
 .include $ROOT/spice/tile.spice
 .include $ROOT/benches/drivers.spice
 
-* vctrl for D = 120 ps at tt, and vctrlp as the trim_dac mirror gives it there
-.param control=0.9767 control_p=0.349
+* vctrl for D = 120 ps at tt, and vctrlp as the trim_dac mirror gives it there:
+* vctrl_120 of benches/spread.sp at tt, and its vctrlp read between the sweep
+* points at 0.975 V and 1.000 V
+.param control=0.9817 control_p=0.3447
 .csparam half={vdd/2}
 
 vdd vdd 0 {vdd}
@@ -65,11 +67,11 @@ save s0_1 sb0_1 s0_2 sb0_2 s0_3 f0_1 fb0_1 f0_2 fb0_2 f0_3
 save s1_1 s1_3 f1_1 f1_3 s2_1 s2_3 f2_1 f2_3
 tran 1p 2n 0 5p
 
-* The halves of a controlled cell have no keepers, so the edge on the
-* sampled wire y of tile 3 comes through yb of tile 2 from y of tile 1.
-* The 50 % points of the wire between them split the two halves unevenly,
-* so each channel's figure is the vernier difference of that two-stage
-* path, scaled by 1/sqrt(2) to give the sigma of one stage.
+* The 50 % points of the wires within a stage split the delay unevenly
+* between the halves of a controlled cell, although its keepers tie them,
+* so each channel's figure is the vernier difference of the two-stage path
+* from y of tile 1 to y of tile 3, scaled by 1/sqrt(2) to give the sigma
+* of one stage.
 let channel = 0
 while channel < 3
   let slow_in = -1
@@ -104,7 +106,8 @@ while channel < 3
 end
 
 * halves of the tile 2 stage of channel 0, and the step between the
-* sampled wires of tiles 1 and 2, which also carries the skew of y and yb
+* sampled wires of tiles 1 and 2, which also carries what is left of the
+* skew of y and yb
 let slow_rise_in = -1
 let slow_rise_out = -1
 let slow_fall_out = -1
