@@ -5,7 +5,7 @@ mismatch: vernier difference of one sampled stage, three tiles in a row
 * vctrl for D = 120 ps at tt, and vctrlp as the trim_dac mirror gives it there:
 * vctrl_120 of benches/spread.sp at tt, and its vctrlp read between the sweep
 * points at 0.975 V and 1.000 V
-.param control=0.9852 control_p=0.3417
+.param control=0.9839 control_p=0.3427
 .csparam half={vdd/2}
 
 vdd vdd 0 {vdd}

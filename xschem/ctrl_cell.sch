@@ -12,36 +12,36 @@ C {ipin.sym} -300 -280 0 0 {name=p5 lab=vctrl}
 C {ipin.sym} -300 -250 0 0 {name=p6 lab=vctrlp}
 C {iopin.sym} -300 -220 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 -190 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=10.2 L=1 nf=1 mult=1 ad=2.958 as=2.958 pd=20.98 ps=20.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=10.0 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=vctrlp}
 C {lab_pin.sym} 20 -200 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=sp1}
 C {lab_pin.sym} 20 -230 0 0 {name=l4 lab=vdd}
 T {fed from a 2/1 nfet into a 4.6/1 diode pfet; twice the starving nfet} 30 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M2 W=2.52 L=0.15 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M2 W=2.0 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l5 lab=ab}
 C {lab_pin.sym} 20 -100 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=y}
 C {lab_pin.sym} 20 -130 0 0 {name=l8 lab=sp1}
-T {2.52: with 1.68 the floor of D left the trim span short at ff_1v89_85} 30 -120 0 0 0.2 0.2 {}
+T {2.0: 1.68 leaves the trim span short at ff_1v89_85, 2.52 kicks VCTRLP too hard} 30 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3 W=2.52 L=0.3 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l9 lab=ab}
 C {lab_pin.sym} 20 0 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l11 lab=y}
 C {lab_pin.sym} 20 30 0 0 {name=l12 lab=sn1}
 T {W 2.52 L 0.3: its gate follows a slow starved edge, so its threshold sets the delay} 30 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M4 W=5.1 L=1 nf=1 mult=1 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M4 W=5.0 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l13 lab=vctrl}
 C {lab_pin.sym} 20 100 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 20 70 0 0 {name=l15 lab=sn1}
 C {lab_pin.sym} 20 130 0 0 {name=l16 lab=vss}
-T {5.1: D = 120 ps near vctrl 0.985 V at tt under the keeper load} 30 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M5 W=10.2 L=1 nf=1 mult=1 ad=2.958 as=2.958 pd=20.98 ps=20.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {5.0: D = 120 ps near vctrl 0.98 V at tt under the keeper load} 30 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M5 W=10.0 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l17 lab=vctrlp}
 C {lab_pin.sym} 420 -200 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 420 -170 0 0 {name=l19 lab=sp2}
 C {lab_pin.sym} 420 -230 0 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=M6 W=2.52 L=0.15 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=M6 W=2.0 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -100 0 0 {name=l21 lab=a}
 C {lab_pin.sym} 420 -100 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 420 -70 0 0 {name=l23 lab=yb}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 380 0 0 0 {name=l25 lab=a}
 C {lab_pin.sym} 420 0 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 420 -30 0 0 {name=l27 lab=yb}
 C {lab_pin.sym} 420 30 0 0 {name=l28 lab=sn2}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M8 W=5.1 L=1 nf=1 mult=1 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M8 W=5.0 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 100 0 0 {name=l29 lab=vctrl}
 C {lab_pin.sym} 420 100 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 420 70 0 0 {name=l31 lab=sn2}
