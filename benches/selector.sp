@@ -99,7 +99,7 @@ let fired_end = 0
 let step = 0
 
 * channel 0 control for D = 120 ps in the line, secant on the inverse of the controlled delay
-* D is taken over two stages, since the two wires of a pair form two chains that alternate edges.
+* D is taken over two stages, which averages what is left of the skew between the two wires of a pair.
 while step < 6
   if step > 1
     let vc_next = vc_try[step-1] + (gain_try[step-1])*(vc_try[step-1] - vc_try[step-2])/(gain_try[step-2] - gain_try[step-1])

@@ -23,7 +23,7 @@ C {lab_pin.sym} -20 -100 0 0 {name=l5 lab=ab}
 C {lab_pin.sym} 20 -100 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=y}
 C {lab_pin.sym} 20 -130 0 0 {name=l8 lab=sp1}
-T {2.0: 1.68 leaves the trim span short at ff_1v89_85, 2.52 kicks VCTRLP too hard} 30 -120 0 0 0.2 0.2 {}
+T {2.0: 1.68 leaves the trim span short at ff_1v89_85, 2.52 misses the kickback goal} 30 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3 W=2.52 L=0.3 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l9 lab=ab}
 C {lab_pin.sym} 20 0 0 0 {name=l10 lab=vss}

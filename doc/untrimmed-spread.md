@@ -32,9 +32,41 @@ The table was made by `signoff sim signoff/dev-dac.toml spread` at each corner w
 
 At a fixed VCTRL the three corners differ by 37 mV, which at tt is about 18% of D. The slow corner needs the highest VCTRL, and the hot fast corner needs slightly more than typical, because the starving nfet runs near its zero temperature coefficient point at D = 120 ps.
 
+## With keepers in the controlled cell
+
+The tables above are of the keeperless ctrl_cell, from which the string was sized. ctrl_cell now has starved keepers, nfet switches of W = 2.52 um, L = 0.3 um, pfet switches of 2 um, and starving devices of 5 um (nfet) and 10 um (pfet) (see doc/notes/controlled-cell-sizing.md). The same bench at each corner, `signoff sim signoff/aldvern.toml spread --corner CORNER`, about 3 minutes on one core a corner, then gives:
+
+| VCTRL (V) | D at tt (ps) | D at ss_1v71_m20 (ps) | D at ff_1v89_85 (ps) | Alternation at tt (ps) | Alternation at ss_1v71_m20 (ps) | Alternation at ff_1v89_85 (ps) |
+|---|---|---|---|---|---|---|
+| 0.850 | 282.5 | 352.1 | 265.0 | -8.0 | -6.0 | -6.7 |
+| 0.875 | 232.4 | 280.5 | 221.3 | -7.2 | -5.5 | -5.6 |
+| 0.900 | 194.5 | 228.3 | 187.5 | -6.0 | -5.5 | -5.1 |
+| 0.925 | 165.4 | 190.0 | 161.2 | -5.7 | -5.8 | -4.3 |
+| 0.950 | 142.8 | 161.5 | 140.4 | -5.2 | -5.2 | -3.9 |
+| 0.975 | 125.3 | 140.5 | 123.9 | -4.5 | -4.2 | -3.6 |
+| 1.000 | 111.6 | 124.8 | 110.7 | -4.1 | -2.6 | -3.5 |
+| 1.025 | 100.9 | 112.8 | 100.0 | -3.6 | -1.3 | -3.0 |
+| 1.050 | 92.5 | 103.3 | 91.5 | -2.8 | -0.0 | -2.4 |
+| 1.075 | 85.8 | 96.0 | 84.8 | -1.9 | +1.1 | -2.1 |
+| 1.100 | 80.4 | 90.2 | 79.3 | -1.3 | +2.4 | -1.4 |
+| 1.125 | 76.1 | 85.4 | 74.8 | -0.4 | +3.4 | -1.0 |
+| 1.150 | 72.3 | 81.6 | 71.1 | +0.5 | +3.9 | -0.6 |
+| 1.175 | 69.3 | 78.4 | 68.0 | +1.1 | +4.6 | -0.1 |
+| 1.200 | 66.8 | 75.5 | 65.3 | +1.3 | +5.0 | +0.1 |
+| 1.225 | 64.5 | 73.0 | 63.0 | +2.1 | +5.0 | +0.6 |
+| 1.250 | 62.5 | 70.8 | 61.0 | +2.1 | +5.2 | +0.8 |
+
+| Corner | VCTRL for D = 120 ps | Slope of D there | Fixed stage delay | VCTRLP there |
+|---|---|---|---|---|
+| tt | 0.9839 V | 0.46 %/mV | 60.9 ps | 0.343 V |
+| ss_1v71_m20 | 1.0091 V | 0.40 %/mV | 76.2 ps | 0.217 V |
+| ff_1v89_85 | 0.9819 V | 0.44 %/mV | 52.4 ps | 0.476 V |
+
+The keepers hold the alternation within 9 ps over the whole sweep. D = 120 ps at ss_1v71_m20 lies 27 mV above that at ff_1v89_85, against 30 mV for the keeperless cell, and the hot fast corner now needs 2 mV less than typical, where the keeperless cell needed 7 mV more. Against the tap voltages those points are words 85, 38 and 96 on this line, inside the fine steps of words 27 to 106.
+
 ## Mirror
 
-trim_mirror is a replica of the starving pair of ctrl_cell: an nfet of W = 2 um, L = 1 um on VCTRL into a diode-connected pfet of L = 1 um. Its pfet is 4.6 um wide, against 4 um in the cell, so that the pfet-starved edges run at about 87% of the nfet current. That width balances the alternation of the odd and even stages over the three corners, since the two wires of a controlled pair are not tied together. Each mirror draws about 35 uA at the trimmed code at tt, so the three draw 105 uA, about half of the 205 uA of the previous mirror with L = 0.5 um. A half-size pair (nfet W = 1 um into pfet W = 2 um) would save another 52 uA, but its narrow devices move VCTRLP by +7 mV at ss_1v71_m20 and -10 mV at ff_1v89_85 against the full pair, which adds about 7 ps to the worst alternation, so the full pair was kept.
+trim_mirror is a replica of the starving pair of the keeperless ctrl_cell: an nfet of W = 2 um, L = 1 um on VCTRL into a diode-connected pfet of L = 1 um. Its pfet is 4.6 um wide, against 4 um in that cell, so that the pfet-starved edges run at about 87% of the nfet current. That width balanced the alternation of the odd and even stages over the three corners while the two wires of a controlled pair were not tied together. The cell's starving pair is now two and a half times as wide with the same ratio, so the mirror gives the same balance, and its keepers tie the wires. Each mirror draws about 35 uA at the trimmed code at tt, so the three draw 105 uA, about half of the 205 uA of the previous mirror with L = 0.5 um. A half-size pair (nfet W = 1 um into pfet W = 2 um) would save another 52 uA, but its narrow devices move VCTRLP by +7 mV at ss_1v71_m20 and -10 mV at ff_1v89_85 against the full pair, which added about 7 ps to the worst alternation of the keeperless cell, so the full pair was kept.
 
 ## String built from it
 
@@ -50,4 +82,4 @@ Each tap segment length sets its step. The short segments (L = 0.61 um to 1.47 u
 
 These figures come from benches/dac.sp, which sets the word of channel 1 and times nine tiles on the VCTRL and VCTRLP that trim_dac delivers, with the starving gates of the other cells held still as loads.
 
-The design-time words of trim/ (93 at tt, 27 at ss_1v71_m20, 87 at ff_1v89_85) sit two to four words below the word that the dac testbench finds, because the lines of the whole interpolator run slightly faster at a given VCTRL than the nine probe tiles. Each was checked with one arrival run at its corner, and the three channels there differ by less than 0.1 ps in D, so one word serves all three.
+The table above is of the keeperless cell. With the present cell the dac testbench finds words 82, 36 and 92, with spans of at least 27.0% on either side and steps of 0.244% to 0.281% (see doc/notes/controlled-cell-keepers.md). The design-time words of trim/ (77 at tt, 33 at ss_1v71_m20, 89 at ff_1v89_85) sit three to five words below those, because the lines of the whole interpolator run slightly faster at a given VCTRL than the nine probe tiles. Each was checked with one arrival run at its corner, and the three channels there differ by 0.2 ps or less in D, so one word serves all three.

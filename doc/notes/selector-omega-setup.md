@@ -4,6 +4,6 @@ With the slow path of aligner, two fixed cells and a replica sdff, Omega read 9.
 
 A breakdown of every delay in both paths at tt showed the larger part elsewhere. The clkd drivers took the slow edge of the second controlled cell and were 86 ps slower than the clk drivers. The bench had also set VCTRL so that the two controlled cells of the clock path exceeded two fixed cells by 240 ps, which is not the D of a line, where every controlled cell is driven by a controlled cell and loaded by the next stage and a sampler.
 
-The bench now sets VCTRL for D = 120 ps in a short line of its own, and the clock path reproduces line conditions: a first controlled cell gives the delay cells a slow input edge, sampler gates and 1.5 fF wires load them, and a fixed cell after them gives the drivers a sharp edge. The slow path carries the same first and end cells with fixed cells in between. Two delay cells outside a line still showed about 60 ps less than two D, so an unmirrored two-inverter buffer ahead of the clkd drivers makes it up. Omega then reads 6.14 to 6.34 LSB over the three corners, and the rest after two D stays between 6 and 13 ps.
+The bench now sets VCTRL for D = 120 ps in a short line of its own, and the clock path reproduces line conditions: a first controlled cell gives the delay cells a slow input edge, sampler gates and 1.5 fF wires load them, and a fixed cell after them gives the drivers a sharp edge. The slow path carries the same first and end cells with fixed cells in between. Two delay cells outside a line still showed about 60 ps less than two D, so an unmirrored two-inverter buffer ahead of the clkd drivers makes it up. Omega then read 6.14 to 6.34 LSB over the three corners, and the rest after two D stayed between 6 and 13 ps. With keepers in the controlled cell Omega reads 6.73 to 6.99 LSB and the rest 29 to 39 ps, still inside the window; the buffer was sized for the keeperless cell and has not been looked at again.
 
-D must be taken over two stages. A controlled cell has no keepers, so the two wires of a pair form two chains that alternate edges, and the time from stage 2 to stage 3 compares the two chains instead of giving one stage delay. Measured that way, the first calibration settled on the wrong VCTRL at ss_1v71_m20.
+D must be taken over two stages. The first controlled cell had no keepers, so the two wires of a pair formed two chains that alternate edges, and the time from stage 2 to stage 3 compared the two chains instead of giving one stage delay. Measured that way, the first calibration settled on the wrong VCTRL at ss_1v71_m20. The keepers now leave only a few picoseconds of that alternation, and the two-stage measure was kept.
