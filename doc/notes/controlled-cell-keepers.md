@@ -15,5 +15,7 @@ The cell therefore has pfet switches of 2 um and starving devices of 5 um and 10
 | Corner | Word for D = 120 ps | Span to word 0 | Span to word 127 | Step there | Kickback |
 |---|---|---|---|---|---|
 | tt | 82 | 37.2% | 31.6% | 0.259% | 0.042 LSB |
-| ss_1v71_m20 | 36 | 27.0% | 47.2% | 0.281% | |
-| ff_1v89_85 | 92 | 40.5% | 29.3% | 0.244% | |
+| ss_1v71_m20 | 36 | 27.0% | 47.2% | 0.281% | 0.028 LSB |
+| ff_1v89_85 | 92 | 40.5% | 29.3% | 0.244% | 0.101 LSB |
+
+The keeperless cell read a kickback of 0.031, 0.025 and 0.072 LSB at the three corners, so the goal of 0.05 LSB was already missed at ff_1v89_85 and is missed by more now: there a conversion runs a line 3.6 ps to 4.0 ps short of its reference, with VCTRLP moved by 0.75 mV. The starving devices are two and a half times as wide as before, and the kickback at ff_1v89_85 is still open.
