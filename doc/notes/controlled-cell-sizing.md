@@ -17,4 +17,4 @@ The cell now has these sizes:
 | XM11, XM15 | keeper nfets | 0.42 | 0.15 |
 | XM12, XM16 | keeper starving nfets | 0.84 | 1 |
 
-The nfet switches are large against mismatch (see the controlled-cell-switch-mismatch note), and the keepers tie y to yb (see the line-pair-skew and controlled-cell-keepers notes). Both load the stage, so the starving devices are two and a half times those of the keeperless cell, with the same pfet-to-nfet ratio against the 2 um nfet and 4.6 um pfet of trim_mirror. The pfet switches are wider than the keeperless cell's so that the part of D that the starving current does not set stays small, which keeps the trim string's span at every corner, but not so wide that the kickback of a conversion on the control voltages passes its goal of 0.05 LSB (see the controlled-cell-keepers note). D = 120 ps then lies at VCTRL = 0.984 V at tt, with 0.55 ps per mV.
+The nfet switches are large against mismatch (see the controlled-cell-switch-mismatch note), and the keepers tie y to yb (see the line-pair-skew and controlled-cell-keepers notes). Both load the stage, so the starving devices are two and a half times those of the keeperless cell, with the same pfet-to-nfet ratio against the 2 um nfet and 4.6 um pfet of trim_mirror. The pfet switches are wider than the keeperless cell's so that the part of D that the starving current does not set stays small, which keeps the trim string's span at every corner, but not so wide that the kickback of a conversion on the control voltages passes its goal of 0.05 LSB at tt; at ff_1v89_85 it is 0.10 LSB, against 0.072 LSB for the keeperless cell (see the controlled-cell-keepers note). D = 120 ps then lies at VCTRL = 0.984 V at tt, with 0.55 ps per mV.
