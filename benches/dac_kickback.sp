@@ -68,10 +68,12 @@ x36 y35 yb35 y36 yb36 vctrl vctrlp vdd vss stage
 xend y36 yb36 y37 yb37 vctrl vctrlp vdd vss stage
 .ends
 
-* starving gates of 72 controlled cells held still, as one wide device each
+* starving gates of 72 controlled cells held still: the pair's and the keepers' as one wide device each
 .subckt still_gates vctrl vctrlp vdd vss
-xn vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=288 L=1 nf=144 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xp vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=576 L=1 nf=144 ad=167.04 as=167.04 pd=1152.58 ps=1152.58
+xn vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=720 L=1 nf=144 ad=208.8 as=208.8 pd=1440.58 ps=1440.58
+xp vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=1440 L=1 nf=144 ad=417.6 as=417.6 pd=2880.58 ps=2880.58
+xkn vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=120.96 L=1 nf=144 ad=35.08 as=35.08 pd=242.5 ps=242.5
+xkp vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=241.92 L=1 nf=144 ad=70.16 as=70.16 pd=484.42 ps=484.42
 cwire_n vctrl vss 200f
 cwire_p vctrlp vss 200f
 .ends

@@ -93,7 +93,7 @@ CPU time of one run on one core, from the `.ci/run` run above unless marked. Run
 | dac, dac_kickback | not run by signoff | 2.6 to 3.1 min, 5.0 to 5.4 min | alone, each corner |
 | spread (make spread) | no | about 2 min a corner | alone |
 
-A whole-macro run holds about 8.4 GB from the moment ngspice has expanded the kit's models, so `.ci/run` adds swap and sets signoff's job count from memory and swap. The 110 ns whole-macro run at ss_1v71_m20 was not timed on its own; the nearest, the function run at 99.893 ns at ss_1v71_m20, took 45 minutes alongside three others.
+A whole-macro run held about 8.4 GB while ngspice copied every size bin of the kit's MOSFET models into every device. The command benches now cut the model file to the bins that their devices select (`benches/kit_bins.tcl`, `doc/notes/whole-macro-memory.md`), and a run holds about 2.1 GB, so eight run side by side on the 24 GB machine. The 110 ns whole-macro run at ss_1v71_m20 was timed first, before the whole-macro rows went back into CI: 31 minutes (1840 CPU seconds) beside two other whole-macro runs and two worker processes.
 
 ## Layout of the repository
 

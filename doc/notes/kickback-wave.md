@@ -74,3 +74,7 @@ The coupling slows settling by about a fifth, although the area is smaller: all 
 ## Supply noise
 
 With no capacitor to a rail, VCTRLP follows vss rather than vdd above the mirror's bandwidth, through the channel-to-body capacitance of the coupling gates, and VCTRL follows VCTRLP. A fast move of vdd then reaches the starving pfets in full. No bench drives noise on the supplies of the lines yet.
+
+## With the keepers in the controlled cell
+
+The controlled cell then got cross-coupled keepers, and its starving devices grew from 2 um and 4 um to 5 um and 10 um, with keeper starving devices of 0.84 um and 1.68 um beside them (controlled-cell-keepers.md), so each stage holds about 2.9 times the gate area on VCTRL and VCTRLP. The still gates of dac.sp and dac_kickback.sp were sized to match. With the 32 coupling sites above, signoff sim runs of dac_kickback read 0.088 LSB at tt, 0.092 LSB at ss_1v71_m20 and 0.124 LSB at ff_1v89_85, so 0.05 LSB is missed again at every corner. The dac bench's span, step and string current still meet their goals (span 37.2 / 31.7, 27.0 / 47.3 and 40.5 / 29.3 %, step 0.26, 0.28 and 0.25 %). More coupling sites were not simulated: 34 sites gained only 0.001 LSB over 32 at ff_1v89_85 with the old cell, so the remainder may not fall as the capacitance grows.
