@@ -54,7 +54,7 @@ First review
      - The whole-macro error and the fine INL had no written budget, and unequal drive into stage 1 and unbudgeted launch offsets took both over their limits.
      - serious
      - Budgets are written in the datasheet's design section. One unsampled fixed stage follows the launch cells, and each channel's launch offset is printed by the arrival bench.
-     - ``arrival`` bench (fine INL and launch offsets), ``convert`` bench (whole-macro error). Fine INL still misses 1.0 LSB at every corner, because the two halves of a controlled pair run as separate chains and stages alternate; it stands in the pending list.
+     - ``arrival`` bench (fine INL and launch offsets), ``convert`` bench (whole-macro error). Fine INL first missed 1.0 LSB at every corner because the two halves of a controlled pair ran as separate chains; with keepers in the controlled cell it reads 0.78 to 0.86 LSB.
    * - R9
      - The CPU time of the whole-macro runs was a guess, and CI could pass its time limit.
      - serious
@@ -64,7 +64,7 @@ First review
      - A per-stage sigma budget of 2.83 ps against the 3.0 ps row fails one draw in three, since a 30-sample sigma carries 13 % of its own error.
      - moderate
      - Controlled cell 2.1 ps and fixed cell 1.2 ps, 2.42 ps in all.
-     - ``mismatch`` bench, 30 fixed-seed samples.
+     - ``mismatch`` bench, 30 fixed-seed samples: 2.68 ps at tt once the controlled cell's nfet switches were widened to 2.52 by 0.3 um (6.02 ps before, ``doc/notes/controlled-cell-switch-mismatch.md``).
    * - R11
      - A VCTRL kickback rule of 0.5 mV needed about 200 pF for each VCTRL.
      - moderate
@@ -97,7 +97,7 @@ Second review
      - A kickback allowance of 0.05 LSB for each stage adds up along the 36 stages that share one VCTRL, to about 1.6 LSB, and builds up at the full rate.
      - serious
      - The kickback allowance is 0.05 LSB for the delay of a whole line, with the conversions repeated at 5 Mconversions/s.
-     - ``dac_kickback`` bench, kickback of a whole line over four conversions at 200 ns as a goal (met at tt and ss_1v71_m20, 0.072 LSB at ff_1v89_85 stands in the pending list).
+     - ``dac_kickback`` bench, kickback of a whole line over four conversions at 200 ns as a goal: met at every corner with coupling-only decoupling and the first controlled cell, missed again (0.088 to 0.124 LSB) since the cell's starving devices grew for its keepers; the miss stands in the pending list.
    * - S4
      - The trim procedure takes channel 0's offset from one transition whose position depends on the untrimmed D, so a part starting at 138 ps settles 1.1 % off.
      - serious

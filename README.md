@@ -34,29 +34,32 @@ N1 is the number of clock periods between the two selected edges, N2 the START i
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is extracted yet), with the design-time trim words in `trim/`. The full table of a sign-off run is in `build/signoff/aldvern/` after `make test`.
+Every figure below is from the schematic netlists (no layout is extracted yet), with the design-time trim words in `trim/`. Rows of the specification are from one `.ci/run` on a clean clone of commit 6dfe0a6 (`signoff run` with -j 8, 64 minutes wall and 450 CPU minutes, ending in SIGNOFF OPEN with both planted faults caught); later commits change documents, the pending list and the swap sizing of `.ci/run` only; goals are from `signoff sim` runs of each bench at each corner on the same cells, because signoff runs no bench that only goals read (`make goal-benches` repeats them). The full table of a sign-off run is in `build/signoff/aldvern/` after `make test`.
 
 | Figure | Limit | tt | ss_1v71_m20 | ff_1v89_85 | Bench |
 |---|---|---|---|---|---|
-| function.error_lsb at 109.915 ns, LSB | at most 2 | 0.875 (code 2747) | | | function |
-| function.error_lsb at 99.893 ns, LSB | at most 2 | 0.325 (code 2497) | 0.325 (code 2497) | 1.325 (code 2496) | function |
-| convert.error_lsb at 2.5 ns, LSB | at most 2 | 2.5 (one run outside CI) | not run | not run | convert |
-| arrival.period_lsb, LSB | 99.5 to 100.5 | 100.09 | 99.99 | 100.14 | arrival |
-| arrival.lsb_ps (mean LSB), ps | 39.8 to 40.2 | 39.96 | 40.00 | 39.95 | arrival |
-| arrival.inl_lsb (fine INL), LSB | at most 1.0 | 1.41 | 1.06 | 1.13 | arrival |
-| launch offsets of channels 1 and 2, LSB | 1 and 2 | 0.94, 1.78 | 1.05, 1.94 | 0.89, 1.78 | arrival |
-| mismatch.stage_diff_ps (sigma of 30 samples), ps | at most 3.0 | 6.02 | | | mismatch |
-| jitter.rms_ps (an estimate from .noise), ps | at most 6 | 2.79 | | | jitter |
-| drift.lsb_drift_pct at 0 and 70 C with the 27 C words (stretch), % | at most 8 | 6.6, 12.3 | | | drift |
-| selector.omega_lsb (goal), LSB | 5 to 8 | 6.22 | 6.34 | 6.14 | selector |
-| selector_tau.ff1_tau_ps (goal), ps | at most 30 | | 20.8 | | selector_tau |
-| dac.step_pct at the trimmed code (goal), % | at most 0.35 | 0.27 | 0.30 | 0.31 | dac |
-| dac.span_low_pct, dac.span_high_pct (goal), % | at least 25 | 43.8, 28.5 | 28.3, 52.1 | 47.1, 33.6 | dac |
-| dac_kickback.kickback_lsb over a whole line (goal), LSB | at most 0.05 | 0.031 | 0.025 | 0.072 | dac_kickback |
+| function.error_lsb at 109.915 ns, LSB | at most 2 | 1.875 (code 2746) | | | function |
+| function.error_lsb at 99.893 ns, LSB | at most 2 | 0.325 (code 2497) | 1.325 (code 2496) | 0.325 (code 2497) | function |
+| convert.error_lsb at 2.5 ns, LSB | at most 2 | 1.5 (code 61) | 2.5 (code 60), missed | 1.5 (code 61) | convert |
+| convert.error_lsb at 40 ns, LSB | at most 2 | 1 (code 999) | 0 (code 1000) | 0 (code 1000) | convert |
+| convert.error_lsb at 110 ns, LSB | at most 2 | 2 (code 2748) | 2 (code 2748) | 1 (code 2749) | convert |
+| power.core_mw, one conversion in 200 ns, mW | at most 1.5 | 1.11 | | | power |
+| arrival.period_lsb, LSB | 99.5 to 100.5 | 100.02 | 99.97 | 99.76 | arrival |
+| arrival.lsb_ps (mean LSB), ps | 39.8 to 40.2 | 39.99 | 40.01 | 40.10 | arrival |
+| arrival.inl_lsb (fine INL), LSB | at most 1.0 | 0.86 | 0.82 | 0.78 | arrival |
+| launch offsets of channels 1 and 2, LSB | 1 and 2 | 1.07, 2.04 | 1.23, 2.23 | 0.98, 1.96 | arrival |
+| mismatch.stage_diff_ps (sigma of 30 samples), ps | at most 3.0 | 2.68 | | | mismatch |
+| jitter.rms_ps (an estimate from .noise), ps | at most 6 | 2.24 | | | jitter |
+| drift.lsb_drift_pct at 0 and 70 C with the 27 C words (stretch), % | at most 8 | 5.7, 8.7 (missed at 70 C) | | | drift |
+| selector.omega_lsb (goal), LSB | 5 to 8 | 7.54 | 7.97 | 7.43 | selector |
+| selector_tau.ff1_tau_ps (goal), ps | at most 30 | | 21.9 | | selector_tau |
+| selector_idle false FIRED after 10 us / FIRED after the START (goal) | 0 / 1 | | | 0 / 1 | selector_idle |
+| selector_late late_ok (goal) | 1 | 1 | 1 | 1 | selector_late |
+| dac.step_pct at the trimmed code (goal), % | at most 0.35 | 0.26 | 0.28 | 0.25 | dac |
+| dac.span_low_pct, dac.span_high_pct (goal), % | at least 25 | 37.2, 31.7 | 27.0, 47.3 | 40.5, 29.3 | dac |
+| dac_kickback.kickback_lsb over a whole line (goal), LSB | at most 0.05 | 0.088, missed | 0.092, missed | 0.124, missed | dac_kickback |
 
-The function, arrival, mismatch, jitter and drift figures are from one `signoff run` of the whole configuration through `.ci/run` on a clean clone (46 minutes on 8 cores). That run ended in SIGNOFF FAIL on its goals and faults checks, which were configured wrongly: goals read benches that signoff does not run, and the planted fault aimed at a goal. Both were changed after it (the goals stand in `signoff/pending` with a tool reason, and the planted fault now caps the coarse count at 63, which the logic bench catches with 18 failures), and the whole run was not repeated. The goal figures are from `signoff sim` runs of each bench at each corner made while designing, because signoff runs no bench that only goals read; `make goal-benches` repeats them. The power row and the whole-macro error row are not run in CI, because each whole-macro run holds about 8.4 GB while ngspice expands the kit's models, and the 14 such runs did not fit the 24 GB machine and the time limit together; `signoff/pending` gives the reasons and the one figure made.
-
-Rows that are not met, and parts of the specification that are not built, are listed with their figures and reasons in `signoff/pending`, which CI prints.
+The whole-macro error misses 2 LSB at one of its nine points, 2.5 ns at ss_1v71_m20. The kickback goal was met at every corner (0.028 to 0.036 LSB) with the first controlled cell and coupling-only decoupling, and is missed again since the controlled cell's starving devices grew 2.5 times to carry its keepers. Rows that are not met, and parts of the specification that are not built, are listed with their figures and reasons in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -76,24 +79,25 @@ The machine must carry ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Ic
 
 ## CPU time
 
-CPU time of one run on one core, from the `.ci/run` run above unless marked. Runs that shared the machine with three whole-macro runs and swap ran about twice as slow as alone.
+Time of one run on one core, from the `.ci/run` run above, in which eight runs shared the 8 cores and 6 GB of swap were in use; every run is single-threaded, so its wall time is its CPU time. Design runs are `signoff sim` runs made while designing on the present cells.
 
 | Bench | Runs in CI | Time of one run | Note |
 |---|---|---|---|
-| function (whole macro, 161 ns) | 4 | 44 to 45 min | four at once, with swap |
-| convert (whole macro, 54 ns at 2.5 ns) | not in CI | 16 min | alone; 14.5 min of it analysis |
-| power (whole macro, 230 ns) | not in CI | not run | |
-| arrival | 3 | 5 min; 1.6 to 2 min alone | |
-| drift | 2 | 3.8 to 4.7 min | two arrival decks each |
+| convert (whole macro) at 2.5, 40 and 110 ns | 9 | 19 to 20, 30 to 31 and 35 to 42 min | 54, 91 and 161 ns of simulated time |
+| function (whole macro) at 99.893 and 109.915 ns | 4 | 29 to 35 min | |
+| power (whole macro, 223 ns) | 1 | 41 min | |
+| arrival | 3 | 1.7 to 1.9 min | |
+| drift | 2 | 2.8 to 3.1 min | two arrival decks each |
 | jitter | 1 | 2.2 min | |
-| mismatch | 30 samples | 3.6 s a sample | |
-| logic_bench | 1 | 23 s | Verilator build and run |
+| mismatch | 30 samples | 3 to 6 s a sample | |
+| logic_bench | 1 | 22 s | Verilator build and run |
 | logic_reset | 1 | under 1 s | |
-| selector, selector_tau, selector_idle, selector_late | not run by signoff | 39 to 46 s, 43 s, 9 to 10 s, 80 to 94 s | alone, each corner |
-| dac, dac_kickback | not run by signoff | 2.6 to 3.1 min, 5.0 to 5.4 min | alone, each corner |
-| spread (make spread) | no | about 2 min a corner | alone |
+| faults (arrival at three corners on the patched copy, logic bench) | 2 | 86 s in all | |
+| selector, selector_tau, selector_idle, selector_late | not run by signoff | 42 to 63 s, 54 s, 14 s, 94 to 103 s | design runs beside other runs, each corner |
+| dac, dac_kickback | not run by signoff | 4 min, 10 to 11 min | design runs beside other runs, each corner |
+| spread (make spread) | no | about 2.7 min a corner | design runs beside other runs |
 
-A whole-macro run held about 8.4 GB while ngspice copied every size bin of the kit's MOSFET models into every device. The command benches now cut the model file to the bins that their devices select (`benches/kit_bins.tcl`, `doc/notes/whole-macro-memory.md`), and a run holds about 2.1 GB, so eight run side by side on the 24 GB machine. The 110 ns whole-macro run at ss_1v71_m20 was timed first, before the whole-macro rows went back into CI: 31 minutes (1840 CPU seconds) beside two other whole-macro runs and two worker processes.
+A whole-macro run held about 8.4 GB while ngspice copied every size bin of the kit's MOSFET models into every device. The command benches now cut the model file to the bins that their devices select (`benches/kit_bins.tcl`, `doc/notes/whole-macro-memory.md`), and a run holds 2.7 to 3.5 GB, so eight run side by side on the 24 GB machine with a few GB of swap. The 110 ns whole-macro run at ss_1v71_m20 was timed first, before the whole-macro rows went back into CI: 31 minutes (1840 CPU seconds) beside two other whole-macro runs and a few short benches, on the cells before the controlled cell got its keepers.
 
 ## Layout of the repository
 
