@@ -66,9 +66,10 @@ xlow y_lower y s6_b s6 vdd vss tap_switch
 xhigh y_upper y s6 s6_b vdd vss tap_switch
 .ends
 
-* replica of the starving pair of ctrl_cell
-* The pfet is 4.6 um, not the 4 um of the cell, which balances the odd and even stage delays of
-* a line of tiles at D = 120 ps over the three corners (the two wires of a pair are not tied).
+* replica of the starving pair of ctrl_cell, at 2/5 of its 5 um and 10 um
+* The pfet is 4.6 um rather than the 4 um of the cell's ratio: that balanced the odd and even stage
+* delays of the first cell, which had no keepers, at D = 120 ps over the three corners, and it was
+* kept when the keepers came, with the trim words found again.
 .subckt trim_mirror vctrl vctrlp vdd vss
 xn vctrlp vctrl vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp vctrlp vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=4.6 L=1 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
