@@ -19,3 +19,5 @@ The cell therefore has pfet switches of 2 um and starving devices of 5 um and 10
 | ff_1v89_85 | 92 | 40.5% | 29.3% | 0.244% | 0.101 LSB |
 
 The keeperless cell read a kickback of 0.031, 0.025 and 0.072 LSB at the three corners, so the goal of 0.05 LSB was already missed at ff_1v89_85 and is missed by more now: there a conversion runs a line 3.6 ps to 4.0 ps short of its reference, with VCTRLP moved by 0.75 mV. The starving devices are two and a half times as wide as before, and the kickback at ff_1v89_85 is still open.
+
+Those dac and dac_kickback figures are signoff sim runs on the trim DAC with capacitors to the rails and on still gates of the first cell's size. With the coupling-only decoupling and still gates of the present size, kickback reads 0.088, 0.092 and 0.124 LSB (kickback-wave.md).
