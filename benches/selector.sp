@@ -14,9 +14,13 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 .subckt line_stage sa sab sy syb fa fab fy fyb vctrl vctrlp vdd vss
 xslow sa sab sy syb vctrl vctrlp vdd vss ctrl_cell
 xfast fa fab fy fyb vdd vss fixed_cell
-xsample sy fy q vdd vss tspc_dff
-xdata syb vdd vss data_dummy
-xclock fyb vdd vss clock_dummy
+xdata_buffer syb d vdd vss data_buffer
+xclock_buffer fyb c vdd vss clock_buffer
+xsample d c q vdd vss tspc_dff
+xdata_twin sy dt vdd vss data_buffer
+xclock_twin fy ct vdd vss clock_buffer
+xdata dt vdd vss data_dummy
+xclock ct vdd vss clock_dummy
 cwire_sy sy vss 1.5f
 cwire_syb syb vss 1.5f
 cwire_fy fy vss 1.5f

@@ -10,15 +10,16 @@ xrx2n clk_r clk_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xclk_s clk_r clk_s vdd vss clock_driver
 xclk_p clk_r clk_p vdd vss clock_driver
 
-* clkd through an aligner and two controlled cells on channel 0
+* clkd through an aligner and three controlled cells on channel 0
 * The first cell gives the two delay cells the slow input edge that they see in a line, and the
 * fixed cell after them gives the drivers a sharp edge. Each selector's slow path carries the same
-* first and end cells, so only the excess of the two delay cells is left.
+* first and end cells, so only the excess of the three delay cells is left.
 xalign clk_r clkd_a clkd_ab vdd vss edge_aligner
 xlead clkd_a clkd_ab clkd_0 clkd_0b vctrl0 vctrlp0 vdd vss ctrl_cell
 xdelay1 clkd_0 clkd_0b clkd_1 clkd_1b vctrl0 vctrlp0 vdd vss ctrl_cell
 xdelay2 clkd_1 clkd_1b clkd_2 clkd_2b vctrl0 vctrlp0 vdd vss ctrl_cell
-xrestore clkd_2 clkd_2b clkd_3 clkd_3b vdd vss fixed_cell
+xdelay3 clkd_2 clkd_2b clkd_5 clkd_5b vctrl0 vctrlp0 vdd vss ctrl_cell
+xrestore clkd_5 clkd_5b clkd_3 clkd_3b vdd vss fixed_cell
 
 * clkd buffer
 * The slow paths carry no copy of this buffer. It adds the part of 2 D, about 60 ps, that two delay
@@ -50,6 +51,12 @@ cwire_clkd_2 clkd_2 vss 1.5f
 xload_clkd_2b_p vdd clkd_2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xload_clkd_2b_n vss clkd_2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cwire_clkd_2b clkd_2b vss 1.5f
+xload_clkd_5_p vdd clkd_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_clkd_5_n vss clkd_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cwire_clkd_5 clkd_5 vss 1.5f
+xload_clkd_5b_p vdd clkd_5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_clkd_5b_n vss clkd_5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cwire_clkd_5b clkd_5b vss 1.5f
 
 * estimated wire loads, equal runs to both interpolators
 cwire_clk_s clk_s vss 20f

@@ -16,20 +16,18 @@
 xselect event data clear_n clk clkd q fired slow_y slow_yb fast_y fast_yb vctrl0 vctrlp0 vdd vss selector
 
 * launch cells, channel k slow exceeds fast by k LSB
-xlaunch_slow0 slow_y slow_yb ls0 lsb0 vdd vss fixed_cell
-xlaunch_slow1 slow_y slow_yb ls1 lsb1 vctrl1 vctrlp1 vdd vss launch1
-xlaunch_slow2 slow_y slow_yb ls2 lsb2 vctrl2 vctrlp2 vdd vss launch2
-xlaunch_fast0 fast_y fast_yb lf0 lfb0 vdd vss fixed_cell
-xlaunch_fast1 fast_y fast_yb lf1 lfb1 vdd vss fixed_cell
+xlaunch_slow0 slow_y slow_yb ls0 lsb0 vctrl0 vctrlp0 vdd vss ctrl_cell
+xlaunch_slow1 slow_y slow_yb ls1 lsb1 vctrl1 vctrlp1 vdd vss ctrl_cell
+xlaunch_slow2 slow_y slow_yb ls2 lsb2 vctrl2 vctrlp2 vdd vss ctrl_cell
+xlaunch_fast0 fast_y fast_yb lf0 lfb0 vctrl0 vctrlp0 vdd vss launch2
+xlaunch_fast1 fast_y fast_yb lf1 lfb1 vctrl1 vctrlp1 vdd vss launch1
 xlaunch_fast2 fast_y fast_yb lf2 lfb2 vdd vss fixed_cell
 
-* unsampled fixed stage, so every sampled stage sees the same drive
-xfirst_slow0 ls0 lsb0 s0_0 sb0_0 vdd vss fixed_cell
-xfirst_fast0 lf0 lfb0 f0_0 fb0_0 vdd vss fixed_cell
-xfirst_slow1 ls1 lsb1 s1_0 sb1_0 vdd vss fixed_cell
-xfirst_fast1 lf1 lfb1 f1_0 fb1_0 vdd vss fixed_cell
-xfirst_slow2 ls2 lsb2 s2_0 sb2_0 vdd vss fixed_cell
-xfirst_fast2 lf2 lfb2 f2_0 fb2_0 vdd vss fixed_cell
+* unsampled stage, a whole tile, so that stage 1's controlled cell is driven by a controlled cell
+xstage0 ls0 lsb0 s0_0 sb0_0 lf0 lfb0 f0_0 fb0_0 q0_first
++ ls1 lsb1 s1_0 sb1_0 lf1 lfb1 f1_0 fb1_0 q1_first
++ ls2 lsb2 s2_0 sb2_0 lf2 lfb2 f2_0 fb2_0 q2_first
++ vctrl0 vctrlp0 vctrl1 vctrlp1 vctrl2 vctrlp2 vdd vss tile
 
 * sampled stages
 xstage1 s0_0 sb0_0 s0_1 sb0_1 f0_0 fb0_0 f0_1 fb0_1 therm_0

@@ -15,7 +15,8 @@ xslow_align q slow_a slow_ab vdd vss edge_aligner
 xslow_lead slow_a slow_ab slow_l slow_lb vctrl0 vctrlp0 vdd vss ctrl_cell
 xslow_fixed1 slow_l slow_lb slow_f1 slow_f1b vdd vss fixed_cell
 xslow_fixed2 slow_f1 slow_f1b slow_f2 slow_f2b vdd vss fixed_cell
-xslow_fixed3 slow_f2 slow_f2b slow_f3 slow_f3b vdd vss fixed_cell
+xslow_fixed3 slow_f2 slow_f2b slow_f4 slow_f4b vdd vss fixed_cell
+xslow_fixed4 slow_f4 slow_f4b slow_f3 slow_f3b vdd vss fixed_cell
 xreplica vdd slow_f3 clear_n rep_q rep_qb vdd vss sdff
 xslow rep_q slow_y slow_yb vdd vss edge_aligner
 
@@ -46,6 +47,16 @@ xload_slow_f2b_p2 vdd slow_f2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 xload_slow_f2b_n1 vss slow_f2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xload_slow_f2b_n2 vss slow_f2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cwire_slow_f2b slow_f2b vss 1.5f
+xload_slow_f4_p1 vdd slow_f4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_slow_f4_p2 vdd slow_f4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_slow_f4_n1 vss slow_f4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_slow_f4_n2 vss slow_f4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cwire_slow_f4 slow_f4 vss 1.5f
+xload_slow_f4b_p1 vdd slow_f4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_slow_f4b_p2 vdd slow_f4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_slow_f4b_n1 vss slow_f4b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_slow_f4b_n2 vss slow_f4b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cwire_slow_f4b slow_f4b vss 1.5f
 
 * replica of the fired buffer keeps both flip-flop outputs loaded alike
 xrep_load_p rep_load rep_qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
