@@ -86,8 +86,9 @@ module aldvern_ctrl (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      // Reset holds the clears low, so every line is low when it ends and the first edge arms.
       state <= DEAD;
-      dead_count <= 3'd0;
+      dead_count <= DEAD_LAST;
       clear_n <= 1'b0;
       coarse <= 7'd0;
       start_age <= 3'd0;

@@ -140,8 +140,8 @@ module aldvern_ctrl_bench;
     end else if (!previous_clear) begin
       if (clear_from_conversion && clear_low != DEAD_PERIODS)
         error($sformatf("clears low for %0d periods after a conversion", clear_low));
-      if (!clear_from_conversion && clear_low != DEAD_PERIODS - 1)
-        error($sformatf("clears low for %0d whole periods after reset", clear_low));
+      if (!clear_from_conversion && clear_low != 0)
+        error($sformatf("clears low for %0d whole periods after reset, not released at the first edge", clear_low));
     end
 
     previous_valid = valid;
