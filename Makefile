@@ -24,12 +24,14 @@ convert: netlist cosim
 	signoff sim $(CONFIG) function --corner $(CORNER) --at interval_ns=$(shell echo $(INTERVAL) | sed 's/ps$$//' | awk '{printf "%.3f", $$1 / 1000}')
 
 TCL_TESTS := $(wildcard tests/*/*.test)
+# every configuration in signoff/, whole; locked limits files are included by them, and dev- files are scratch
+CONFIGS := $(filter-out %.limits.toml signoff/dev-%,$(wildcard signoff/*.toml))
 
 test: netlist cosim
 	@mkdir -p build
 	for test in $(TCL_TESTS); do tclsh $$test > build/tcltest.log 2>&1; cat build/tcltest.log; grep -q 'Failed	0$$' build/tcltest.log || exit 1; done
 	$(MAKE) logic-bench logic-reset
-	signoff run $(CONFIG) -j $(JOBS)
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 signoff: netlist cosim
 	signoff run $(CONFIG) -j $(JOBS)

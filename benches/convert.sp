@@ -8,17 +8,23 @@ convert: the whole macro on transistors with its logic in the loop, one interval
 .include $ROOT/spice/aldvern_logic.spice
 .include $ROOT/benches/drivers.spice
 
-* the START edge sits 1.3 ns after a clock edge, one period after the logic has armed
-.param start_ns=29.3
+* The logic arms on the clock edge at 1 ns, the first after reset, and START follows the edge at
+* 5 ns. Each interval of the macro_error row has its own START phase: just after an edge at 2.5 ns,
+* mid-period at 40 ns and just before an edge at 110 ns; the function rows set theirs.
+.param start_phase_ns={interval_ns < 10 ? 0.05 : (interval_ns < 60 ? 2 : 3.8)}
+.param idle_periods=0
+.param start_ns={5 + 4*idle_periods + start_phase_ns}
 .param stop_ns={start_ns + interval_ns}
+.param run_ns={stop_ns + 60}
 
-* power is averaged over one 200 ns conversion period when power_ns is set
+* power at 5 Mconversions/s from the idle power of the periods before START and the energy of one
+* conversion, from just before START until the lines are low again five periods after VALID
 .param power_ns=0
-.param power_from_ns={start_ns - 7.3}
-.param run_ns={max(stop_ns + 22, power_from_ns + power_ns + 1)}
+.param idle_from_ns=4.5
 .csparam power_ns={power_ns}
-.csparam power_from={power_from_ns*1n}
-.csparam power_to={(power_from_ns + power_ns)*1n}
+.csparam idle_from={idle_from_ns*1n}
+.csparam idle_to={(idle_from_ns + 4*idle_periods)*1n}
+.csparam conversion_from={(start_ns - 0.5)*1n}
 .csparam supply={vdd}
 .csparam logic_level={vddd}
 
@@ -37,7 +43,9 @@ vstart start_source 0 pulse(0 {vdd} {start_ns*1n} 50p 50p 1n 1u)
 xstart_pin start_source start pin_supply 0 pin_driver
 vstop stop_source 0 pulse(0 {vdd} {stop_ns*1n} 50p 50p 1n 1u)
 xstop_pin stop_source stop pin_supply 0 pin_driver
-vreset reset_source 0 pwl(0 0 2n 0 2.05n {vddd})
+* Reset falls at 0.1 ns rather than starting low: the cosimulated logic acts on the falling edge
+* only, and no clock edge comes before the release to reset it either.
+vreset reset_source 0 pwl(0 {vddd} 0.1n {vddd} 0.15n 0 0.5n 0 0.55n {vddd})
 xreset_pin reset_source rst_n logic_pin_supply 0 pin_driver
 xmode 0 0 logic_supply logic_supply mode_high mode_low sky130_fd_sc_hd__conb_1
 
@@ -88,13 +96,13 @@ xlogic logic_supply 0 clk rst_n mode_low mode_low fired_s fired_p
 + clear_s_n clear_p_n code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10
 + code_11 code_12 valid overflow aldvern_logic
 
-* Steps are held to 20 ps only while the lines are in flight: the corners of these
-* bench sources every 20 ps are breakpoints. Elsewhere only the clock moves, and a
-* 1 ns step limit keeps the run short.
+* Steps are held to 20 ps only while the lines are in flight, from just before an event until
+* both lines of its interpolator have ended, at most 9 ns later: the corners of these bench sources
+* every 20 ps are breakpoints. Elsewhere only the clock moves, and a 1 ns step limit keeps the run short.
 .param max_step_ps=1000
-vflight_start flight_start 0 pulse(0 1 {(start_ns - 1)*1n} 20p 20p 20p 80p 175)
+vflight_start flight_start 0 pulse(0 1 {(start_ns - 0.5)*1n} 20p 20p 20p 80p 119)
 rflight_start flight_start 0 1k
-vflight_stop flight_stop 0 pulse(0 1 {(stop_ns - 1)*1n} 20p 20p 20p 80p 175)
+vflight_stop flight_stop 0 pulse(0 1 {(stop_ns - 0.5)*1n} 20p 20p 20p 80p 119)
 rflight_stop flight_stop 0 1k
 .tran 10p {run_ns*1n} 0 {max_step_ps*1p}
 
@@ -103,20 +111,33 @@ set num_threads=1
 option klu
 save i(vanalog) i(vlogic) valid overflow clear_s_n clear_p_n fired_s fired_p code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10 code_11 code_12 logic_supply
 esave none
+* the run ends once the code is read, or once the lines are low again when power is taken
+stop when v(valid) > 0.9
 run
-let code_volts = (1*v(code_0) + 2*v(code_1) + 4*v(code_2) + 8*v(code_3) + 16*v(code_4) + 32*v(code_5) + 64*v(code_6) + 128*v(code_7) + 256*v(code_8) + 512*v(code_9) + 1024*v(code_10) + 2048*v(code_11) + 4096*v(code_12)) / v(logic_supply)
 meas tran valid_time when v(valid)=0.9 rise=1
+let end_time = valid_time + 1n
+if power_ns > 0
+  let end_time = valid_time + 21n
+end
+delete all
+stop when time > $&end_time
+resume
+let code_volts = (1*v(code_0) + 2*v(code_1) + 4*v(code_2) + 8*v(code_3) + 16*v(code_4) + 32*v(code_5) + 64*v(code_6) + 128*v(code_7) + 256*v(code_8) + 512*v(code_9) + 1024*v(code_10) + 2048*v(code_11) + 4096*v(code_12)) / v(logic_supply)
 meas tran fired_s_time when v(fired_s)=0.9 rise=1
 meas tran fired_p_time when v(fired_p)=0.9 rise=1
-let read_time = valid_time + 2n
+let read_time = valid_time + 0.5n
 meas tran code_read find code_volts at=$&read_time
 let code = floor(code_read + 0.5)
 echo "record code $&code"
 if power_ns > 0
-  meas tran analog_current avg i(vanalog) from=$&power_from to=$&power_to
-  meas tran logic_current avg i(vlogic) from=$&power_from to=$&power_to
-  let analog_power = -analog_current*supply
-  let logic_power = -logic_current*logic_level
+  let conversion_to = end_time
+  meas tran idle_analog avg i(vanalog) from=$&idle_from to=$&idle_to
+  meas tran idle_logic avg i(vlogic) from=$&idle_from to=$&idle_to
+  meas tran conversion_analog integ i(vanalog) from=$&conversion_from to=$&conversion_to
+  meas tran conversion_logic integ i(vlogic) from=$&conversion_from to=$&conversion_to
+  let window = conversion_to - conversion_from
+  let analog_power = -(conversion_analog + idle_analog*(power_ns*1n - window))*supply/(power_ns*1n)
+  let logic_power = -(conversion_logic + idle_logic*(power_ns*1n - window))*logic_level/(power_ns*1n)
   echo "record power $&analog_power $&logic_power"
 end
 rusage time

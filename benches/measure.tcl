@@ -95,8 +95,21 @@ proc arrival_figures {text {period_ps 4000.0}} {
     }
     set offset1 [expr {($sum(1) - $sum(0)) / $stages / $lsb}]
     set offset2 [expr {($sum(2) - $sum(0)) / $stages / $lsb}]
+
+    # each channel's D against the period's 3/100, its trim residual
+    set residual 0.0
+    foreach channel {0 1 2} {
+        set line {}
+        foreach point $points {
+            lassign $point index threshold point_channel
+            if {$point_channel == $channel} {lappend line [list [expr {($index - $channel) / 3}] $threshold]}
+        }
+        set d [lindex [fit_line $line] 0]
+        set error [expr {abs($d / (0.03 * $period_ps) - 1) * 100}]
+        if {$error > $residual} {set residual $error}
+    }
     return [list period_lsb [expr {$period_ps / $lsb}] lsb_ps $lsb inl_lsb $worst \
-        launch_offset1_lsb $offset1 launch_offset2_lsb $offset2]
+        launch_offset1_lsb $offset1 launch_offset2_lsb $offset2 trim_residual_pct $residual]
 }
 
 # whole-macro error of one conversion: |code - interval / 40 ps|

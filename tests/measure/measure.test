@@ -33,6 +33,11 @@ test arrival-ramp {an exact ramp of 40 ps reads 100 LSB a period and no INL} -bo
         [format %.3f [figure $figures launch_offset2_lsb]]
 } -result {100.0000 40.0000 0.0000 1.000 2.000}
 
+test arrival-residual {a 41 ps ramp reads each channel's D 2.5 % long} -body {
+    list [format %.3f [figure [arrival_figures [arrival_text 40.0]] trim_residual_pct]] \
+        [format %.3f [figure [arrival_figures [arrival_text 41.0]] trim_residual_pct]]
+} -result {0.000 2.500}
+
 test arrival-doubled {a doubled LSB reads half the periods} -body {
     format %.3f [figure [arrival_figures [arrival_text 80.0]] period_lsb]
 } -result 50.000
