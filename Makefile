@@ -6,7 +6,7 @@ CORNER ?= tt
 INTERVAL ?= 109915ps
 JOBS ?= 8
 
-.PHONY: all netlist convert test signoff spread goal-benches
+.PHONY: all netlist convert test signoff spread goal-benches crossings
 
 all: netlist cosim
 
@@ -46,3 +46,11 @@ GOAL_BENCHES := selector selector_tau selector_idle selector_late dac dac_kickba
 goal-benches: netlist
 	for bench in $(GOAL_BENCHES); do for corner in tt ss_1v71_m20 ff_1v89_85; do \
 		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+
+# each block's shortest bench at the crossings of the ranges, once, outside CI
+CROSSINGS := ss_1v71_m20_rc_low ss_1v71_85 ff_1v71_85 ff_1v89_m20 ff_1v89_85_rc_high
+
+crossings: netlist
+	for corner in $(CROSSINGS); do \
+		case $$corner in ss*) arrival=arrival_ss;; *) arrival=arrival_ff;; esac; \
+		signoff sim signoff/design/crossings.toml $$arrival selector selector_idle dac --corner $$corner || exit 1; done

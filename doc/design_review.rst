@@ -103,3 +103,73 @@ Second review
      - serious
      - The procedure must trim channel 0 first, locate the lower transition again at the new words after each search, and repeat until no word changes, tested from both ends of the span.
      - Not built yet; the rule is part of the trim procedure's description in the pending list.
+
+Review of the first landing
+---------------------------
+
+The first landing's sign-off runs were read against the plan; the failing cases below are those runs' figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - Every one of the 13 whole-macro errors was zero or negative (mean -1.2 LSB), and 110 ns read 2748 at tt and ss_1v71_m20 although both truncations see the same fraction.
+     - serious
+     - Cause found from the thermometer bits of one 110 ns run and from arrival runs with the event at three phases (``doc/notes/sampler-state-loading.md``): a sampler hung on the line wires loaded them differently before and after its decision, so the LSB was 40.53 ps where the slow edge leads and 39.78 ps where the fast edge leads, and the START count read about 1.15 LSB low. Each sampler now takes data and clock through inverters on the complementary wires, with twins on the true wires; the LSB reads 41.602, 41.611 and 41.615 ps at the three phases. Stage 1 is now a whole tile behind controlled launch cells, with the launch offsets made on the fast side (``doc/notes/first-stage-drive.md``); fine INL reads 0.070 LSB at tt with stage 1 counted.
+     - Project rows ``fine_inl_budget`` (at most 0.3 LSB) and ``trim_residual`` (at most 0.2 % of D) at every corner; ``macro_error``. The systematic part of the budget (at most 0.2 LSB) has no bench of its own yet and is pending.
+   * - T2
+     - All whole-macro runs put START 0.3 ns after a clock edge, so N2 was read at one place.
+     - serious
+     - The convert deck places START 0.05 ns after an edge at 2.5 ns, mid-period at 40 ns and 0.2 ns before an edge at 110 ns; the function rows put it 1.3 ns after an edge. Each run ends 1 ns after VALID.
+     - ``macro_error``, ``function``
+   * - T3
+     - With coupling-only decoupling a 10 mV vdd step between the flights of a 110 ns conversion moves the STOP thresholds by 1.2 to 1.6 LSB.
+     - serious
+     - See the supply step bench and its row below the table.
+     - Project row on ``supply_step``
+   * - T4
+     - The logic's 48 flip-flops run on the free 250 MHz clock, 0.49 mW before the clock tree, which takes the macro over 1.5 mW.
+     - serious
+     - Not fixed: clock gating of the code and both sums comes with the hardened logic and its flow.
+     - Pending (``logic-clock-power``)
+   * - T5
+     - signoff runs only benches that rows read, so the selector and DAC targets were never judged and no fault could aim at them.
+     - serious
+     - The selector and DAC targets are the project's own rows in ``signoff/aldvern.toml``; the replica flip-flop left out of the slow path is planted and caught by the Omega row.
+     - Selector and DAC rows; fault ``replica_left_out``
+   * - T6
+     - A 2.5 ns whole-macro run took 993 s, 29 of its 54 ns before START; R9 said the runs start armed, which they did not.
+     - moderate
+     - The logic arms at the first edge after reset; START follows the edge at 5 ns; the run ends 1 ns after VALID; power is one conversion's energy plus three idle periods. The 2.5 ns run at tt takes 555 s beside three other runs (code 59 on the older words, the same deck). R9's text stands corrected by this row.
+     - CPU table in the README; CI time
+   * - T7
+     - Stage sigma read 2.68 ps against R10's 2.42 ps budget, channel 0 only, on decoupling the design does not use.
+     - moderate
+     - See the mismatch rows below the table.
+     - ``stage_sigma``; project rows for each channel
+   * - T8
+     - Kickback over a whole line read 0.088 to 0.124 LSB against 0.05.
+     - moderate
+     - See the kickback row below the table.
+     - Project row ``kickback``
+   * - T9
+     - Channel 1's launch offset read 1.23 LSB at ss_1v71_m20.
+     - moderate
+     - Launch offsets are made on the fast side (launch1 and launch2 on the fast lines, fixed cells on the slow ones).
+     - Project rows on the arrival bench's launch offsets
+   * - T10
+     - Omega had three figures on record, 7.97 LSB at ss_1v71_m20 against 8.
+     - minor
+     - See the Omega row below the table.
+     - Omega row
+   * - T11
+     - The selector benches biased VCTRLP0 through a 6.5 um copy of a 4.6 um mirror; the mismatch bench held VCTRL on sources.
+     - moderate
+     - The benches take bias and decoupling from the design's own subcircuits.
+     - Selector rows; ``stage_sigma``
