@@ -6,7 +6,7 @@ CORNER ?= tt
 INTERVAL ?= 109915ps
 JOBS ?= 8
 
-.PHONY: all netlist convert test signoff spread goal-benches
+.PHONY: all netlist convert test signoff spread goal-benches tile-layout
 
 all: netlist cosim
 
@@ -44,3 +44,13 @@ GOAL_BENCHES := selector selector_tau selector_idle selector_late dac dac_kickba
 goal-benches: netlist
 	for bench in $(GOAL_BENCHES); do for corner in tt ss_1v71_m20 ff_1v89_85; do \
 		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+
+# the drawn tile
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+tile-layout: build/layout/tile.gds
+
+build/layout/tile.gds: layout/tile.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@
