@@ -35,20 +35,6 @@ xdata_twin2 sy2 dt2 vdd vss data_buffer
 xclock_twin2 fy2 ct2 vdd vss clock_buffer
 xdata2 dt2 vdd vss data_dummy
 xclock2 ct2 vdd vss clock_dummy
-
-* estimated wire loads, 10 um of metal 1 to the next tile
-cwire_sy0 sy0 vss 1.5f
-cwire_syb0 syb0 vss 1.5f
-cwire_fy0 fy0 vss 1.5f
-cwire_fyb0 fyb0 vss 1.5f
-cwire_sy1 sy1 vss 1.5f
-cwire_syb1 syb1 vss 1.5f
-cwire_fy1 fy1 vss 1.5f
-cwire_fyb1 fyb1 vss 1.5f
-cwire_sy2 sy2 vss 1.5f
-cwire_syb2 syb2 vss 1.5f
-cwire_fy2 fy2 vss 1.5f
-cwire_fyb2 fyb2 vss 1.5f
 .ends
 
 * gates of a sampler's data input, on the unused wire of the slow pair
