@@ -6,7 +6,7 @@ CORNER ?= tt
 INTERVAL ?= 109915ps
 JOBS ?= 8
 
-.PHONY: all netlist convert test signoff spread goal-benches tile-layout
+.PHONY: all netlist convert test signoff spread goal-benches tile-layout tile-signoff tile-picture
 
 all: netlist cosim
 
@@ -52,5 +52,13 @@ tile-layout: build/layout/tile.gds
 
 build/layout/tile.gds: layout/tile.tcl
 	@mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@
+
+# DRC, LVS, extraction, the tile's rows and its planted fault; about N minutes with -j 2
+tile-signoff: netlist tile-layout
+	signoff run signoff/tile.toml -j 2
+
+tile-picture: tile-layout
+	$(PYTHON_EXE) layout/plot.py build/layout/tile.gds doc/tile.png
