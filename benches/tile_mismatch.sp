@@ -48,7 +48,7 @@ xstage4 s0_3 sb0_3 s0_4 sb0_4 f0_3 fb0_3 f0_4 fb0_4 q0_4
 set num_threads=1
 option klu
 save s0_1 s0_3 f0_1 f0_3 s1_1 s1_3 f1_1 f1_3 s2_1 s2_3 f2_1 f2_3
-tran 1p 2n 0 2p
+tran 1p 4n 0 2p
 
 * Each channel's figure is the vernier difference of the two-stage path
 * from y of tile 1 to y of tile 3, scaled by 1/sqrt(2) to give the sigma

@@ -21,7 +21,9 @@ set column_pitch 0.9
 set track_pitch 0.7
 set nrow_edge 6.9
 set first_track 8.1
-set strip_gap 1.8
+# At 1.8 um the sampler at one strip's end coupled into the controlled cell at
+# the next strip's start, and channel 0 ran 0.5 ps a stage apart at ss_1v71_m20.
+set strip_gap 6.0
 
 # nets of each track, from the nfet row up; inputs below their outputs
 set tracks {
