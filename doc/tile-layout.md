@@ -2,11 +2,11 @@
 
 The tile is stage i of all three channels: for each channel a controlled cell of the slow line, a fixed cell of the fast line, the TSPC sampler with its data and clock inverters on the complementary wires, and the twin inverters and dummy sampler gates on the true wires, 153 transistors in all (spice/tile.spice). layout/tile.tcl draws it in Magic from plain kit layers and writes build/layout/tile.gds (`make tile-layout`); doc/tile.png is the picture that `make tile-picture` draws from it with layout/plot.py.
 
-The three channels are identical strips side by side, 63.21 um apart, in the same order and orientation, so the controlled and fixed cells of every channel face the same way. Each strip has an nfet row at its foot, a channel of horizontal metal-3 tracks and a pfet row under the vdd rail; one vss rail and one vdd rail on metal 1 run across all three strips, with substrate and well taps under them. Every device terminal but the supplies drops to its net's track on a metal-2 column of its own, and nets whose wires do not overlap share a track. The lines run up the tile on metal 4: each line enters at the foot and leaves at the top at the same x, so tiles stack line to line and every channel's wire to the next tile is the same. The control voltages cross the tile on metal 4 as well, so they join from tile to tile in the same stack.
+The three channels are identical strips side by side, 67.41 um apart, in the same order and orientation, so the controlled and fixed cells of every channel face the same way. Each strip has an nfet row at its foot, a channel of horizontal metal-3 tracks and a pfet row under the vdd rail; one vss rail and one vdd rail on metal 1 run across all three strips, with substrate and well taps under them. Every device terminal but the supplies drops to its net's track on a metal-2 column of its own, and nets whose wires do not overlap share a track. The lines run up the tile on metal 4: each line enters at the foot and leaves at the top at the same x, so tiles stack line to line and every channel's wire to the next tile is the same. The control voltages cross the tile on metal 4 as well, so they join from tile to tile in the same stack.
 
-The tile is 188.33 um wide and 22.70 um tall. Devices have the schematic's sizes, except that each 10 um starving pfet of the controlled cell (XM1 and XM5) is drawn as two 5 um devices in parallel, which LVS merges.
+The tile is 196.73 um wide and 22.70 um tall; the strips stand 6 um apart, since at 1.8 um the sampler at the end of one strip moved the controlled cell at the start of the next (doc/notes/tile-strip-coupling.md). Devices have the schematic's sizes, except that each 10 um starving pfet of the controlled cell (XM1 and XM5) is drawn as two 5 um devices in parallel, which LVS merges.
 
-| Port | Layer | Place (x in channel k: add 63.21 k um) | Function |
+| Port | Layer | Place (x in channel k: add 67.41 k um) | Function |
 |---|---|---|---|
 | sa*k*, sab*k* | metal 4 | foot, x 18.90 and 9.45 um | slow line input pair, from the tile below |
 | sy*k*, syb*k* | metal 4 | top, x 18.90 and 9.45 um | slow line output pair, to the tile above |
