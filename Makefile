@@ -20,28 +20,28 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # INTERVAL is given in ps, as 109915ps
-convert: netlist cosim
+convert: netlist cosim tile-layout
 	signoff sim $(CONFIG) function --corner $(CORNER) --at interval_ns=$(shell echo $(INTERVAL) | sed 's/ps$$//' | awk '{printf "%.3f", $$1 / 1000}')
 
 TCL_TESTS := $(wildcard tests/*/*.test)
 
-test: netlist cosim
+test: netlist cosim tile-layout
 	@mkdir -p build
 	for test in $(TCL_TESTS); do tclsh $$test > build/tcltest.log 2>&1; cat build/tcltest.log; grep -q 'Failed	0$$' build/tcltest.log || exit 1; done
 	$(MAKE) logic-bench logic-reset
 	signoff run $(CONFIG) -j $(JOBS)
 
-signoff: netlist cosim
+signoff: netlist cosim tile-layout
 	signoff run $(CONFIG) -j $(JOBS)
 
 # untrimmed D against VCTRL at the three corners, about 8 minutes each
-spread: netlist
+spread: netlist tile-layout
 	for corner in tt ss_1v71_m20 ff_1v89_85; do signoff sim $(CONFIG) spread --corner $$corner || exit 1; done
 
 # benches that only goals read, which signoff run does not run; prints their figures at each corner
 GOAL_BENCHES := selector selector_tau selector_idle selector_late dac dac_kickback
 
-goal-benches: netlist
+goal-benches: netlist tile-layout
 	for bench in $(GOAL_BENCHES); do for corner in tt ss_1v71_m20 ff_1v89_85; do \
 		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 
