@@ -22,4 +22,13 @@ The tile is 196.73 um wide and 22.70 um tall; the strips stand 6 um apart, since
 
 `make tile-signoff` runs `signoff run signoff/tile.toml -j 2`: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen, 153 devices and 35 ports), extraction of the capacitances, the mismatch bench on five extracted tiles, and the planted fault. The bench benches/tile_mismatch.sp launches both lines of every channel by ideal 60 ps ramps into tile 0 and measures the vernier difference of the two stages from tile 1 to tile 3 of each channel, as benches/mismatch.sp does.
 
+In one `make tile-signoff` run DRC, LVS, extraction and the lock pass, and the planted fault is caught (channel_skew 5.74 to 15.46 ps over the three corners). The stage sigma rows fail: 5.72, 6.07 and 6.60 ps for channels 0, 1 and 2 against 3.0 ps, where the same bench on the schematic reads 2.25, 1.91 and 2.61 ps (`signoff sim signoff/tile.toml mismatch --corner tt --schematic`). The step between channels, channel_skew, reads 0.00045 to 0.0016 ps over the three corners against 0.06 ps.
+
+| Row | Limit | tt | ss_1v71_m20 | ff_1v89_85 |
+|---|---|---|---|---|
+| stage_sigma (channel 0), ps | at most 3.0 | 5.72, missed | | |
+| stage_sigma1, ps | at most 3.0 | 6.07, missed | | |
+| stage_sigma2, ps | at most 3.0 | 6.60, missed | | |
+| channel_skew, ps | at most 0.06 | 0.00105, met | 0.0016, met | 0.00045, met |
+
 The wires of the drawn tile load each line node with 10.4 fF (slow) and 10.6 fF (fast) of extracted capacitance, plus 3.1 to 3.3 fF of the next tile's input, against the 1.5 fF that spice/tile.spice estimated. In a nominal run at tt (`signoff sim signoff/tile.toml mismatch --corner tt --samples 0`, vctrl 0.9839 V, vctrlp 0.3427 V) a slow stage takes 360.1 ps and a fast stage 137.0 ps, against 154.7 ps and 48.5 ps on the schematic with no wire loads (the same command with --schematic): the drawn lines are 2.3 and 2.8 times slower, and the trim range of the schematic design cannot bring D back to 120 ps (doc/notes/tile-line-load.md).
