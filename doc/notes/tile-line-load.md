@@ -14,3 +14,5 @@ The tile was drawn again with the lines running up it: the channels sit side by 
 With the last drawing, a nominal run at tt (`signoff sim signoff/tile.toml mismatch --corner tt --samples 0`, vctrl 0.9839 V) gives 360.1 ps a slow stage and 137.0 ps a fast stage, and the schematic with no wire loads 154.7 ps and 48.5 ps (the same command with --schematic). D at that vctrl is 223 ps a stage on the drawn tile against 106 ps, so the lines, the trim span and the words were sized for a load about a tenth of what a drawn stage carries.
 
 What remains is not a matter of tracks: a stage still crosses 20 um of metal 4 and 10 um of metal 3, and each terminal has its own metal-2 column. Reaching a few fF needs the controlled and fixed cells drawn by hand with shared diffusion and local-interconnect wiring, the lines kept on one layer across a shorter tile, or cells sized for the drawn load and the trim span set again from the extracted tile.
+
+With the extracted tile in every stage, the spread bench at tt (`signoff sim signoff/aldvern.toml spread --corner tt`, 3.7 min) reads a fixed stage of 136.5 ps against 60.8 ps on the schematic with its estimated loads, and D of 222.1 ps at VCTRL 1.000 V against 106.8 ps. D falls to 121.0 ps only at 1.250 V, the top of the sweep, so the bench finds no 120 ps crossing. The macro's own mismatch bench (benches/mismatch.sp, `signoff sim signoff/aldvern.toml mismatch --corner tt`) reads stage_sigma 6.15 ps against 3.0 ps, as the tile's bench does: the longer stages carry proportionally more mismatch.
