@@ -27,8 +27,7 @@ set strip_gap 6.0
 
 # nets of each track, from the nfet row up; inputs below their outputs
 set tracks {
-    {sn1 sa sp2 n2} {sab sn2 fab n3} {kn1 kn2 fa n1} {vctrl ct q} {sy fy x}
-    {sp1 d qb} {syb fyb} {kp1 kp2 yn} {vctrlp c} {dt}
+    {sab sa fab fa x} {vctrl sp2 ct yn} {sy fy qb} {sp1 d q} {syb fyb} {dt} {vctrlp c}
 }
 set prow_edge [expr {$first_track + $track_pitch * ([llength $tracks] - 1) + 1.1}]
 set height [expr {$prow_edge + 7.2}]
@@ -36,18 +35,18 @@ set height [expr {$prow_edge + 7.2}]
 # devices: name width length left gate right. The 10 um starving pfets are
 # drawn as two 5 um devices in parallel.
 set prow {
-    {slow_p9 1.68 1 vdd vctrlp kp1}
     {slow_p1a 5 1 vdd vctrlp sp1}
     {slow_p1b 5 1 vdd vctrlp sp1}
     {slow_p2 2 0.15 sp1 sab sy}
     {slow_p10 0.42 0.15 sy syb kp1}
+    {slow_p9 1.68 1 kp1 vctrlp vdd}
     {data_twin_p 0.84 0.15 vdd sy dt}
     {data_buffer_p 0.84 0.15 vdd syb d}
+    {slow_p13 1.68 1 vdd vctrlp kp2}
     {slow_p14 0.42 0.15 kp2 sy syb}
     {slow_p6 2 0.15 syb sa sp2}
     {slow_p5a 5 1 sp2 vctrlp vdd}
     {slow_p5b 5 1 sp2 vctrlp vdd}
-    {slow_p13 1.68 1 kp2 vctrlp vdd}
     {fast_p1 1.68 0.15 vdd fab fy}
     {fast_p5 0.42 0.15 fy fyb vdd}
     {clock_twin_p 1.68 0.15 vdd fy ct}
@@ -65,16 +64,16 @@ set prow {
     {sample_p10 0.84 0.15 vdd qb q}
 }
 set nrow {
-    {slow_n12 0.84 1 vss vctrl kn1}
     {slow_n4 5 1 vss vctrl sn1}
     {slow_n3 2.52 0.3 sn1 sab sy}
     {slow_n11 0.42 0.15 sy syb kn1}
+    {slow_n12 0.84 1 kn1 vctrl vss}
     {data_twin_n 0.42 0.15 vss sy dt}
     {data_buffer_n 0.42 0.15 vss syb d}
+    {slow_n16 0.84 1 vss vctrl kn2}
     {slow_n15 0.42 0.15 kn2 sy syb}
     {slow_n7 2.52 0.3 syb sa sn2}
     {slow_n8 5 1 sn2 vctrl vss}
-    {slow_n16 0.84 1 kn2 vctrl vss}
     {fast_n2 0.84 0.15 vss fab fy}
     {fast_n6 0.42 0.15 fy fyb vss}
     {clock_twin_n 0.84 0.15 vss fy ct}
@@ -96,7 +95,7 @@ set nrow {
 # metal-4 risers: each line at the gate of its input device, the control
 # voltages through the whole tile at a starving gate
 set lines {sa {sy slow_n7} sab {syb slow_p2} fa {fy fast_n4} fab {fyb fast_p1}}
-set risers {vctrl slow_n16 vctrlp slow_p9}
+set risers {vctrl slow_n8 vctrlp slow_p1a}
 
 # Coordinates are local to a row: x from the strip's left edge, y from the row
 # edge, diffusion below it and the gate contact above. The pfet row is mirrored.
@@ -139,16 +138,18 @@ proc supply {net} {
     return [expr {$net in {vdd vss}}]
 }
 
-# reach of a device's drawing beyond its gate on one side
-proc reach {net l} {
-    if {[supply $net]} {
+# reach of a device's drawing beyond its gate on one side: its diffusion where
+# the side is a supply or joined to the next device, else its column
+proc reach {net l joined} {
+    global column_pitch
+    if {[supply $net] || $joined} {
         return [expr {$l / 2.0 + 0.29}]
     }
-    return 1.06
+    return [expr {$column_pitch + 0.16}]
 }
 
-proc mos {type gx w l left gate right} {
-    global rail
+proc mos {type gx w l left gate right joins} {
+    global rail column_pitch
     set h [expr {$l / 2.0}]
     r ${type}diff $gx-$h-0.29 -$w $gx+$h+0.29 0
     r poly $gx-$h -$w-0.13 $gx+$h 0.2
@@ -160,7 +161,7 @@ proc mos {type gx w l left gate right} {
     r metal1 $gx-0.145 0.175 $gx+0.145 0.495
     r via1 $gx-0.13 0.205 $gx+0.13 0.465
     column $gx 0.205 $gate
-    foreach side {-1 1} net [list $left $right] {
+    foreach side {-1 1} net [list $left $right] joined $joins {
         set cx [expr {$gx + $side * ($h + 0.145)}]
         r ${type}diffc $cx-0.085 -$w+0.06 $cx+0.085 -0.06
         r li $cx-0.085 -$w-0.02 $cx+0.085 0.02
@@ -169,8 +170,8 @@ proc mos {type gx w l left gate right} {
         if {[supply $net]} {
             # supply terminals strap straight to the rail
             r metal1 $cx-0.115 -$w+0.06 $cx+0.115 -$rail
-        } else {
-            set column [expr {$gx + $side * 0.9}]
+        } elseif {!$joined} {
+            set column [expr {$gx + $side * $column_pitch}]
             r metal1 $cx -0.32 $column+0.16*$side -0.06
             r via1 $column-0.13 -0.32 $column+0.13 -0.06
             column $column -0.32 $net
@@ -178,17 +179,33 @@ proc mos {type gx w l left gate right} {
     }
 }
 
-# one row of devices from column offset start; gives each gate's x and the row's end
+# one row of devices from column offset start; gives each gate's x and the
+# row's end. Facing terminals of neighbours on one net are joined by a metal-1
+# strap, with one column between them if the net goes on.
 proc row {type devices start} {
-    global column_pitch gate_x
+    global column_pitch gate_x terminals
     set end 0.0
-    foreach device $devices {
-        lassign $device name w l left gate right
-        set gx [expr {$end + 0.3 + [reach $left $l]}]
+    set count [llength $devices]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $devices $i] name w l left gate right
+        set joins [list \
+            [expr {$i > 0 && [lindex $devices $i-1 5] eq $left && ![supply $left]}] \
+            [expr {$i < $count - 1 && [lindex $devices $i+1 3] eq $right && ![supply $right]}]]
+        set gx [expr {$end + 0.3 + [reach $left $l [lindex $joins 0]]}]
         set gx [expr {$start + $column_pitch * ceil(($gx - $start) / $column_pitch - 1e-6)}]
-        mos $type $gx $w $l $left $gate $right
+        mos $type $gx $w $l $left $gate $right $joins
+        if {[lindex $joins 0]} {
+            set previous_l [lindex $devices $i-1 2]
+            r metal1 $previous_gx+$previous_l/2.0+0.145 -0.32 $gx-$l/2.0-0.145 -0.06
+            if {$terminals($left) > 2} {
+                set column [expr {$previous_gx + $column_pitch}]
+                r via1 $column-0.13 -0.32 $column+0.13 -0.06
+                column $column -0.32 $left
+            }
+        }
         set gate_x($name) $gx
-        set end [expr {$gx + [reach $right $l]}]
+        set previous_gx $gx
+        set end [expr {$gx + [reach $right $l [lindex $joins 1]]}]
     }
     return $end
 }
@@ -213,8 +230,22 @@ proc label_on {name layer x y} {
 # one channel's strip from x = ox; gives its width
 proc strip {channel} {
     global ox oy edge sense rail span gate_x prow nrow nrow_edge prow_edge height
-    global tracks lines risers
+    global tracks lines risers terminals
     array unset span
+    array unset terminals
+    foreach device [concat $prow $nrow] {
+        foreach net [lrange $device 3 5] {
+            incr terminals($net)
+        }
+    }
+    foreach {input output} $lines {
+        incr terminals($input) 2
+        incr terminals([lindex $output 0]) 2
+    }
+    foreach {net device} $risers {
+        incr terminals($net) 2
+    }
+    incr terminals(q) 2
 
     set edge $nrow_edge
     set sense 1
@@ -252,6 +283,9 @@ proc strip {channel} {
     }
     foreach track $tracks {
         foreach net $track {
+            if {![info exists span($net)]} {
+                error "$net is on a track but has no column"
+            }
             set y [track_y $net]
             set x1 [expr {[tcl::mathfunc::min {*}$span($net)] - 0.19}]
             set x2 [expr {[tcl::mathfunc::max {*}$span($net)] + 0.19}]
