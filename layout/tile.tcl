@@ -27,7 +27,7 @@ set strip_gap 6.0
 
 # nets of each track, from the nfet row up; inputs below their outputs
 set tracks {
-    {sab sa fab fa x} {vctrl sp2 ct yn} {sy fy qb} {sp1 d q} {syb fyb} {dt} {vctrlp c}
+    {sab sa fab fa x} {vctrl sp2 ct yn} {sp1 d q} {dt} {syb fyb} {vctrlp c} {sy fy qb}
 }
 set prow_edge [expr {$first_track + $track_pitch * ([llength $tracks] - 1) + 1.1}]
 set height [expr {$prow_edge + 7.2}]
