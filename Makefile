@@ -56,7 +56,7 @@ build/layout/tile.gds: layout/tile.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@
 
-# DRC, LVS, extraction, the tile's rows and its planted fault; about 6 minutes with -j 2
+# DRC, LVS, extraction, the tile's rows and its planted fault; about 5 minutes with -j 2
 tile-signoff: netlist tile-layout
 	signoff run signoff/tile.toml -j 2
 

@@ -69,16 +69,17 @@ The project needs the `signoff` command of this machine (`signoff help`). `signo
 
 The tile, stage i of all three channels, is drawn by `layout/tile.tcl` in Magic and signed off by `make tile-signoff` (`signoff run signoff/tile.toml -j 2`): DRC, LVS and extraction pass, the planted fault (channel 2's slow output wire made longer) is caught by the row channel_skew, and the stage sigma rows fail. `doc/tile.png` shows it: the three channels side by side, each with its nfet row at the foot, a channel of metal-3 tracks and its pfet row under the vdd rail, with the lines running up the tile on metal 4. `doc/tile-layout.md` describes it and lists its ports. Every chain stage of the macro's benches is now the extracted tile.
 
-The drawn wires load each line node with about 13.5 fF against the 1.5 fF that the schematic estimated, so the lines run 2.3 (slow) and 2.8 (fast) times slower than on the schematic, D doubles, and the words of `trim/` no longer reach 40 ps. Figures of one `make tile-signoff` run and of `signoff sim` runs at tt on this commit:
+The drawn wires load each line node with 10.6 fF (slow) and 10.7 fF (fast), the next tile's input included, against the 1.5 fF that the schematic estimated, so the lines run 2.0 and 2.4 times slower than on the schematic, D nearly doubles, and the words of `trim/` no longer reach 40 ps. Figures of one `make tile-signoff` run and of `signoff sim` runs at tt on this commit:
 
 | Figure | Limit | Drawn tile | Schematic | Run |
 |---|---|---|---|---|
-| mismatch.stage_diff_ps, sigma of 30 samples, channels 0, 1, 2, ps | at most 3.0 | 5.72, 6.07, 6.60 | 2.25, 1.91, 2.61 | make tile-signoff; `signoff sim signoff/tile.toml mismatch --corner tt --schematic` |
-| mismatch.channel_skew_ps, no mismatch, ps | at most 0.06 (own row) | 0.00105 (0.00045 to 0.0016 over the three corners) | 0 | make tile-signoff; the schematic run above |
-| slow and fast stage at vctrl 0.9839 V, ps | | 360.1, 137.0 | 154.7, 48.5 | `signoff sim signoff/tile.toml mismatch --corner tt --samples 0` |
-| arrival.period_lsb, LSB | 99.5 to 100.5 | 50.45 | 107.53 (96.17 with the estimated wire loads) | `signoff sim signoff/aldvern.toml arrival --corner tt` |
-| arrival.lsb_ps, ps | 39.8 to 40.2 | 79.28 | 37.20 (41.59) | the same |
-| arrival.inl_lsb, LSB | at most 1.0 | 0.551 | 0.130 (0.068) | the same |
+| mismatch.stage_diff_ps of the tile bench, sigma of 30 samples, channels 0, 1, 2, ps | at most 3.0 | 5.20, 5.20, 6.56 | 2.25, 1.91, 2.61 | make tile-signoff; `signoff sim signoff/tile.toml mismatch --corner tt --schematic` |
+| mismatch.channel_skew_ps, no mismatch, ps | at most 0.06 (own row) | 0.0031 (0.0022 to 0.0059 over the three corners) | 0 | the same |
+| slow and fast stage at vctrl 0.9839 V, ps | | 314.5, 118.5 | 154.7, 48.5 | the same |
+| arrival.period_lsb, LSB | 99.5 to 100.5 | 58.80 | 107.53 (96.17 with the estimated wire loads) | `signoff sim signoff/aldvern.toml arrival --corner tt`, with --schematic for the schematic |
+| arrival.lsb_ps, ps | 39.8 to 40.2 | 68.03 | 37.20 (41.59) | the same |
+| arrival.inl_lsb, LSB | at most 1.0 | 0.697 | 0.130 (0.068) | the same |
+| launch offsets of channels 1 and 2, LSB | 1 and 2 | 1.21, 3.08 | 1.04, 2.14 | the same |
 
 The schematic figures in brackets are from commit 3c8d6d7, whose tile still carried the estimated 1.5 fF on each line output; LVS refuses such ideal elements, so they are gone.
 
@@ -94,7 +95,7 @@ The machine must carry ngspice 45 with XSPICE and d_cosim, xschem, Magic, Verila
 | `make cosim` | the Verilator library of the logic for d_cosim, in `build/cosim/` |
 | `make spread` | untrimmed D against VCTRL at the three corners (design time, not part of CI) |
 | `make tile-layout` | draws the tile with Magic into `build/layout/tile.gds` |
-| `make tile-signoff` | DRC, LVS, extraction, rows and planted fault of the drawn tile (`signoff/tile.toml`), about 6 min on 2 cores |
+| `make tile-signoff` | DRC, LVS, extraction, rows and planted fault of the drawn tile (`signoff/tile.toml`), about 5 min on 2 cores |
 | `make tile-picture` | redraws `doc/tile.png` from the layout with KLayout's Python module (`$PYTHON_EXE`) |
 
 ## CPU time
@@ -116,8 +117,8 @@ Time of one run on one core, from the `.ci/run` run above, in which eight runs s
 | selector, selector_tau, selector_idle, selector_late | not run by signoff | 42 to 63 s, 54 s, 14 s, 94 to 103 s | design runs beside other runs, each corner |
 | dac, dac_kickback | not run by signoff | 4 min, 10 to 11 min | design runs beside other runs, each corner |
 | spread (make spread) | no | about 2.7 min a corner | design runs beside other runs |
-| make tile-signoff (DRC, LVS, extraction, 30 mismatch samples, three corners, the fault at three corners) | no | 5.9 min wall, 10.7 CPU min on 2 cores | design run beside other runs |
-| arrival with the extracted tile, tt | no | 3.5 min | design run, 24 ns window |
+| make tile-signoff (DRC, LVS, extraction, 30 mismatch samples, three corners, the fault at three corners) | no | 4.5 min wall, 8.5 CPU min on 2 cores | design run beside other runs |
+| arrival with the extracted tile, tt | no | 3.8 min | design run, 24 ns window |
 
 A whole-macro run held about 8.4 GB while ngspice copied every size bin of the kit's MOSFET models into every device. The command benches now cut the model file to the bins that their devices select (`benches/kit_bins.tcl`, `doc/notes/whole-macro-memory.md`), and a run holds 2.7 to 3.5 GB, so eight run side by side on the 24 GB machine with a few GB of swap. The 110 ns whole-macro run at ss_1v71_m20 was timed first, before the whole-macro rows went back into CI: 31 minutes (1840 CPU seconds) beside two other whole-macro runs and a few short benches, on the cells before the controlled cell got its keepers.
 
