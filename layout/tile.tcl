@@ -1,22 +1,12 @@
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tile.tcl
-# Writes build/layout/tile.gds, cell tile.
-#
-# The lines run up the tile: each line enters at the foot and leaves at the top
-# on metal 4, at the same x, so tiles stack line to line. The three channels are
-# identical strips side by side, in the same order and orientation, between one
-# vss rail at the foot and one vdd rail at the top. A strip has an nfet row, a
-# channel of horizontal metal-3 tracks and a pfet row. Each track carries the nets
-# listed on it, and every device terminal drops to its net's track on a metal-2
-# column of its own: nfet columns on a 0.9 um grid, pfet columns on the same grid
-# shifted by 0.45 um, so no two columns meet.
-
 drc off
 snap internal
 load tile
 box 0 0 0 0
 
-# grid, um
+# Every terminal but the supplies drops to its net's metal-3 track on a metal-2
+# column of its own: nfet columns on the grid, pfet columns on the same grid
+# shifted by half a pitch, so no two columns meet. The lines run up the tile on
+# metal 4, entering at the foot and leaving at the top at the same x.
 set column_pitch 0.9
 set track_pitch 0.7
 set nrow_edge 6.9
@@ -25,7 +15,9 @@ set first_track 8.1
 # the next strip's start, and channel 0 ran 0.5 ps a stage apart at ss_1v71_m20.
 set strip_gap 6.0
 
-# nets of each track, from the nfet row up; inputs below their outputs
+# nets of each track, from the nfet row up. Inputs lie below their outputs, so
+# a line's two risers share an x. Nets on one track must stand 0.68 um apart in
+# this placement; moving a device means checking the table again.
 set tracks {
     {sab sa fab fa x} {vctrl sp2 ct yn} {sp1 d q} {dt} {syb fyb} {vctrlp c} {sy fy qb}
 }
