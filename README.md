@@ -69,7 +69,7 @@ The project needs the `signoff` command of this machine (`signoff help`). `signo
 
 The tile, stage i of all three channels, is drawn by `layout/tile.tcl` in Magic and signed off by `make tile-signoff` (`signoff run signoff/tile.toml -j 2`): DRC, LVS and extraction pass, the planted fault (channel 2's slow output wire made longer) is caught by the row channel_skew, and the stage sigma rows fail. `doc/tile.png` shows it: the three channels side by side, each with its nfet row at the foot, a channel of metal-3 tracks and its pfet row under the vdd rail, with the lines running up the tile on metal 4. `doc/tile-layout.md` describes it and lists its ports. Every chain stage of the macro's benches is now the extracted tile.
 
-The drawn wires load each line node with 10.6 fF (slow) and 10.7 fF (fast), the next tile's input included, against the 1.5 fF that the schematic estimated, so the lines run 2.0 and 2.4 times slower than on the schematic, D nearly doubles, and the words of `trim/` no longer reach 40 ps. Figures of one `make tile-signoff` run and of `signoff sim` runs at tt on this commit:
+The drawn wires load each line node with 11.5 fF (slow) and 10.7 fF (fast), the next tile's input included, against the 1.5 fF that the schematic estimated, so the lines run 2.0 and 2.4 times slower than on the schematic, D nearly doubles, and the words of `trim/` no longer reach 40 ps. Figures of one `make tile-signoff` run and of `signoff sim` runs at tt on this commit:
 
 | Figure | Limit | Drawn tile | Schematic | Run |
 |---|---|---|---|---|
