@@ -6,7 +6,7 @@ CORNER ?= tt
 INTERVAL ?= 109915ps
 JOBS ?= 8
 
-.PHONY: all netlist convert test signoff spread goal-benches crossings
+.PHONY: all netlist convert test signoff spread goal-benches crossings tile-layout tile-signoff tile-picture
 
 all: netlist cosim
 
@@ -20,30 +20,30 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # INTERVAL is given in ps, as 109915ps
-convert: netlist cosim
+convert: netlist cosim tile-layout
 	signoff sim $(CONFIG) function --corner $(CORNER) --at interval_ns=$(shell echo $(INTERVAL) | sed 's/ps$$//' | awk '{printf "%.3f", $$1 / 1000}')
 
 TCL_TESTS := $(wildcard tests/*/*.test)
 # every configuration in signoff/, whole; locked limits files are included by them, and dev- files are scratch
 CONFIGS := $(filter-out %.limits.toml signoff/dev-%,$(wildcard signoff/*.toml))
 
-test: netlist cosim
+test: netlist cosim tile-layout
 	@mkdir -p build
 	for test in $(TCL_TESTS); do tclsh $$test > build/tcltest.log 2>&1; cat build/tcltest.log; grep -q 'Failed	0$$' build/tcltest.log || exit 1; done
 	$(MAKE) logic-bench logic-reset
 	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
-signoff: netlist cosim
+signoff: netlist cosim tile-layout
 	signoff run $(CONFIG) -j $(JOBS)
 
 # untrimmed D against VCTRL at the three corners, about 8 minutes each
-spread: netlist
+spread: netlist tile-layout
 	for corner in tt ss_1v71_m20 ff_1v89_85; do signoff sim $(CONFIG) spread --corner $$corner || exit 1; done
 
 # benches that only goals read, which signoff run does not run; prints their figures at each corner
 GOAL_BENCHES := selector selector_tau selector_idle selector_late dac dac_kickback
 
-goal-benches: netlist
+goal-benches: netlist tile-layout
 	for bench in $(GOAL_BENCHES); do for corner in tt ss_1v71_m20 ff_1v89_85; do \
 		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 
@@ -54,3 +54,21 @@ crossings: netlist
 	for corner in $(CROSSINGS); do \
 		case $$corner in ss*) arrival=arrival_ss;; *) arrival=arrival_ff;; esac; \
 		signoff sim signoff/design/crossings.toml $$arrival selector selector_idle dac --corner $$corner || exit 1; done
+
+# the drawn tile
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+tile-layout: build/layout/tile.gds
+
+build/layout/tile.gds: layout/tile.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@
+
+# DRC, LVS, extraction, the tile's rows and its planted fault; about 5 minutes with -j 2
+tile-signoff: netlist tile-layout
+	signoff run signoff/tile.toml -j 2
+
+tile-picture: tile-layout
+	$(PYTHON_EXE) layout/plot.py build/layout/tile.gds doc/tile.png
