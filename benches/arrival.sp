@@ -6,6 +6,9 @@ arrival: stage arrival times of one interpolator, one launch per channel
 .include $ROOT/spice/interpolator.spice
 .include $ROOT/benches/drivers.spice
 
+.param t_event=3.5n
+.csparam event_time={t_event}
+
 vdd vdd 0 {vdd}
 xdac trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim0_6
 + trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim1_6
@@ -15,7 +18,7 @@ xdac trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim0_6
 * pins, the event 1.5 ns ahead of the second clock edge
 vclock clock_source 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 xclock_pin clock_source clock_pin vdd 0 pin_driver
-vevent event_source 0 pulse(0 {vdd} 3.5n 50p 50p 1n 100n)
+vevent event_source 0 pulse(0 {vdd} {t_event} 50p 50p 1n 100n)
 xevent_pin event_source event_pin vdd 0 pin_driver
 vclear clear_source 0 pwl(0 0 0.5n 0 0.55n {vdd})
 xclear_pin clear_source clear_n vdd 0 pin_driver
@@ -35,7 +38,7 @@ xfired fired vdd 0 logic_load
 .control
 set num_threads=1
 option klu
-save v(vdd) v(xdut.slow_y) v(xdut.fast_y) v(fired)
+save v(vdd) v(xdut.xfront.slow_y) v(xdut.xfront.fast_y) v(fired)
 save v(xdut.s0_1) v(xdut.s0_2) v(xdut.s0_3) v(xdut.s0_4) v(xdut.s0_5) v(xdut.s0_6) v(xdut.s0_7) v(xdut.s0_8) v(xdut.s0_9) v(xdut.s0_10) v(xdut.s0_11) v(xdut.s0_12) v(xdut.s0_13) v(xdut.s0_14) v(xdut.s0_15) v(xdut.s0_16) v(xdut.s0_17) v(xdut.s0_18)
 save v(xdut.s0_19) v(xdut.s0_20) v(xdut.s0_21) v(xdut.s0_22) v(xdut.s0_23) v(xdut.s0_24) v(xdut.s0_25) v(xdut.s0_26) v(xdut.s0_27) v(xdut.s0_28) v(xdut.s0_29) v(xdut.s0_30) v(xdut.s0_31) v(xdut.s0_32) v(xdut.s0_33) v(xdut.s0_34) v(xdut.s0_35) v(xdut.s0_36)
 save v(xdut.f0_1) v(xdut.f0_2) v(xdut.f0_3) v(xdut.f0_4) v(xdut.f0_5) v(xdut.f0_6) v(xdut.f0_7) v(xdut.f0_8) v(xdut.f0_9) v(xdut.f0_10) v(xdut.f0_11) v(xdut.f0_12) v(xdut.f0_13) v(xdut.f0_14) v(xdut.f0_15) v(xdut.f0_16) v(xdut.f0_17) v(xdut.f0_18)
@@ -50,9 +53,10 @@ save v(xdut.f2_1) v(xdut.f2_2) v(xdut.f2_3) v(xdut.f2_4) v(xdut.f2_5) v(xdut.f2_
 save v(xdut.f2_19) v(xdut.f2_20) v(xdut.f2_21) v(xdut.f2_22) v(xdut.f2_23) v(xdut.f2_24) v(xdut.f2_25) v(xdut.f2_26) v(xdut.f2_27) v(xdut.f2_28) v(xdut.f2_29) v(xdut.f2_30) v(xdut.f2_31) v(xdut.f2_32) v(xdut.f2_33) v(xdut.f2_34) v(xdut.f2_35) v(xdut.f2_36)
 tran 5p 14n 0 20p
 let half = 0.5*v(vdd)[0]
-meas tran slow_launch when v(xdut.slow_y)=$&half rise=1
-meas tran fast_launch when v(xdut.fast_y)=$&half rise=1
+meas tran slow_launch when v(xdut.xfront.slow_y)=$&half rise=1
+meas tran fast_launch when v(xdut.xfront.fast_y)=$&half rise=1
 echo "record launch $&slow_launch $&fast_launch"
+echo "record event $&event_time"
 let channel = 0
 while channel < 3
   let stage = 1

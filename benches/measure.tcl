@@ -96,7 +96,43 @@ proc arrival_figures {text {period_ps 4000.0}} {
     set offset1 [expr {($sum(1) - $sum(0)) / $stages / $lsb}]
     set offset2 [expr {($sum(2) - $sum(0)) / $stages / $lsb}]
     return [list period_lsb [expr {$period_ps / $lsb}] lsb_ps $lsb inl_lsb $worst \
-        launch_offset1_lsb $offset1 launch_offset2_lsb $offset2]
+        launch_offset1_lsb $offset1 launch_offset2_lsb $offset2 phi_lsb [expr {$intercept / $lsb}]]
+}
+
+# Omega from the arrival launches, moved to the latest event that the first flip-flop takes:
+# the event path to the slow launch is shifted with the event, the clock path to the fast launch is not
+proc window_figures {text catch_text {ahead_s 1e-12}} {
+    set figures [arrival_figures $text]
+    set events [records $text event 1]
+    if {[llength $events] != 1} {error "expected one event record, got [llength $events]"}
+    set catches [records $catch_text catch 2]
+    if {[llength $catches] != 1} {error "expected one catch record, got [llength $catches]"}
+    lassign [lindex [records $text launch 2] 0] slow_launch fast_launch
+    set event [lindex $events 0 0]
+    lassign [lindex $catches 0] catch window_ps
+    if {$window_ps <= 0 || $window_ps > 1.0} {error "catch window of $window_ps ps is not resolved"}
+    if {$fast_launch <= $slow_launch} {error "the fast lines launch before the slow lines"}
+    set omega_ps [expr {(($fast_launch - $slow_launch) - ($catch - $ahead_s - $event)) * 1e12}]
+    set lsb [dict get $figures lsb_ps]
+    set omega [expr {$omega_ps / $lsb}]
+    lappend figures omega_ps $omega_ps omega_lsb $omega omega_phi_lsb [expr {$omega - [dict get $figures phi_lsb]}]
+    foreach {name value} [deck_figures $catch_text] {
+        if {[dict exists $figures $name]} {error "the catch log prints $name, which the arrival figures hold"}
+        lappend figures $name $value
+    }
+    return $figures
+}
+
+# figures a deck prints as "name = number"
+proc deck_figures {text} {
+    set figures {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} continue
+        if {![string is double -strict $value]} continue
+        lappend figures $name $value
+    }
+    if {[llength $figures] == 0} {error "the log has no figures"}
+    return $figures
 }
 
 # whole-macro error of one conversion: |code - interval / 40 ps|

@@ -71,12 +71,14 @@ if {$bench eq ""} {fail "no bench named"}
 set words_corner [require_env SIGNOFF_CORNER]
 set measure ""
 set reference_temp ""
+set catch_bench ""
 set overrides {}
 foreach {key value} [lrange $argv 1 end] {
     switch -- $key {
         -words {set words_corner $value}
         -param {lappend overrides ".param $value"}
         -measure {set measure $value}
+        -catch {set catch_bench $value}
         -reference-temp {set reference_temp $value}
         default {fail "unknown option $key"}
     }
@@ -87,29 +89,42 @@ set folder [require_env SIGNOFF_DIR]
 if {[catch {trim_words [file join $root trim $words_corner.words]} words]} {fail $words}
 
 # included files get their own copy with $ROOT filled in, as signoff does for plain decks
-set text [string map [list {$ROOT} $root] [read_file [file join $root benches $bench.sp]]]
-foreach {line path} [regexp -all -inline -line {^\.include\s+(\S+)\s*$} $text] {
-    if {![file readable $path]} {fail "$bench.sp includes $path, which is missing"}
-    set included [read_file $path]
-    if {[string first {$ROOT} $included] < 0} continue
-    set copy [file join [require_env SIGNOFF_DIR] [file tail $path]]
-    set out [open $copy w]
-    puts -nonewline $out [string map [list {$ROOT} $root] $included]
-    close $out
-    set text [string map [list $line ".include $copy"] $text]
+proc bench_text {bench} {
+    global root
+    set text [string map [list {$ROOT} $root] [read_file [file join $root benches $bench.sp]]]
+    foreach {line path} [regexp -all -inline -line {^\.include\s+(\S+)\s*$} $text] {
+        if {![file readable $path]} {fail "$bench.sp includes $path, which is missing"}
+        set included [read_file $path]
+        if {[string first {$ROOT} $included] < 0} continue
+        set copy [file join [require_env SIGNOFF_DIR] [file tail $path]]
+        set out [open $copy w]
+        puts -nonewline $out [string map [list {$ROOT} $root] $included]
+        close $out
+        set text [string map [list $line ".include $copy"] $text]
+    }
+    set lines [split $text \n]
+    return [list [lindex $lines 0] [join [lrange $lines 1 end] \n]]
 }
-set lines [split $text \n]
-set title [lindex $lines 0]
-set body [join [lrange $lines 1 end] \n]
-set deck [file join $folder $bench.sp]
-write_deck $deck $title $header $body
 
-# kit models cut to the bins this deck selects
-if {[catch {kit_header $header $deck $folder} reduced]} {fail "kit models: $reduced"}
-lassign $reduced header dropped
-puts "kit models: $dropped bins that no instance of $bench.sp selects are left out"
-write_deck $deck $title $header $body
-set text [simulate $deck]
+# kit models cut to the bins each deck selects
+proc run_bench {bench} {
+    global folder header
+    lassign [bench_text $bench] title body
+    set deck [file join $folder $bench.sp]
+    write_deck $deck $title $header $body
+    if {[catch {kit_header $header $deck $folder} reduced]} {fail "kit models: $reduced"}
+    lassign $reduced bench_header dropped
+    puts "kit models: $dropped bins that no instance of $bench.sp selects are left out"
+    write_deck $deck $title $bench_header $body
+    return [list [simulate $deck] $title $bench_header $body]
+}
+
+# the latest event that the first flip-flop takes, from the front of the same circuit
+set catch_text ""
+if {$catch_bench ne ""} {
+    set catch_text [lindex [run_bench $catch_bench] 0]
+}
+lassign [run_bench $bench] text title header body
 
 # the same deck at a reference temperature, for the drift of the LSB
 if {$reference_temp ne ""} {
@@ -125,7 +140,14 @@ if {$reference_temp ne ""} {
 }
 
 switch -- $measure {
-    arrival {set command [list arrival_figures $text]}
+    arrival {
+        if {$catch_bench ne ""} {
+            set command [list window_figures $text $catch_text]
+        } else {
+            set command [list arrival_figures $text]
+        }
+    }
+    deck {set command [list deck_figures $text]}
     convert {set command [list convert_figures $text [require_env SIGNOFF_INTERVAL_NS]]}
     power {set command [list power_figures $text]}
     drift {

@@ -1,16 +1,5 @@
-* supplies lead the port list: ngspice rewrites a node named like a parameter
-* (vdd) once a call line passes about 98 nodes
-.subckt interpolator vdd vss event data clear_n clk clkd q fired
-+ therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7 therm_8 therm_9 therm_10 therm_11
-+ therm_12 therm_13 therm_14 therm_15 therm_16 therm_17 therm_18 therm_19 therm_20 therm_21 therm_22 therm_23
-+ therm_24 therm_25 therm_26 therm_27 therm_28 therm_29 therm_30 therm_31 therm_32 therm_33 therm_34 therm_35
-+ therm_36 therm_37 therm_38 therm_39 therm_40 therm_41 therm_42 therm_43 therm_44 therm_45 therm_46 therm_47
-+ therm_48 therm_49 therm_50 therm_51 therm_52 therm_53 therm_54 therm_55 therm_56 therm_57 therm_58 therm_59
-+ therm_60 therm_61 therm_62 therm_63 therm_64 therm_65 therm_66 therm_67 therm_68 therm_69 therm_70 therm_71
-+ therm_72 therm_73 therm_74 therm_75 therm_76 therm_77 therm_78 therm_79 therm_80 therm_81 therm_82 therm_83
-+ therm_84 therm_85 therm_86 therm_87 therm_88 therm_89 therm_90 therm_91 therm_92 therm_93 therm_94 therm_95
-+ therm_96 therm_97 therm_98 therm_99 therm_100 therm_101 therm_102 therm_103 therm_104 therm_105 therm_106 therm_107
-+ vctrl0 vctrlp0 vctrl1 vctrlp1 vctrl2 vctrlp2
+.subckt interpolator_front event data clear_n clk clkd q fired s0_0 sb0_0 f0_0 fb0_0 s1_0 sb1_0 f1_0 fb1_0
++ s2_0 sb2_0 f2_0 fb2_0 vctrl0 vctrlp0 vctrl1 vctrlp1 vctrl2 vctrlp2 vdd vss
 
 * edge selection
 xselect event data clear_n clk clkd q fired slow_y slow_yb fast_y fast_yb vctrl0 vctrlp0 vdd vss selector
@@ -28,6 +17,25 @@ xstage0 ls0 lsb0 s0_0 sb0_0 lf0 lfb0 f0_0 fb0_0 q0_first
 + ls1 lsb1 s1_0 sb1_0 lf1 lfb1 f1_0 fb1_0 q1_first
 + ls2 lsb2 s2_0 sb2_0 lf2 lfb2 f2_0 fb2_0 q2_first
 + vctrl0 vctrlp0 vctrl1 vctrlp1 vctrl2 vctrlp2 vdd vss tile
+.ends
+
+* supplies lead the port list: ngspice rewrites a node named like a parameter
+* (vdd) once a call line passes about 98 nodes
+.subckt interpolator vdd vss event data clear_n clk clkd q fired
++ therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7 therm_8 therm_9 therm_10 therm_11
++ therm_12 therm_13 therm_14 therm_15 therm_16 therm_17 therm_18 therm_19 therm_20 therm_21 therm_22 therm_23
++ therm_24 therm_25 therm_26 therm_27 therm_28 therm_29 therm_30 therm_31 therm_32 therm_33 therm_34 therm_35
++ therm_36 therm_37 therm_38 therm_39 therm_40 therm_41 therm_42 therm_43 therm_44 therm_45 therm_46 therm_47
++ therm_48 therm_49 therm_50 therm_51 therm_52 therm_53 therm_54 therm_55 therm_56 therm_57 therm_58 therm_59
++ therm_60 therm_61 therm_62 therm_63 therm_64 therm_65 therm_66 therm_67 therm_68 therm_69 therm_70 therm_71
++ therm_72 therm_73 therm_74 therm_75 therm_76 therm_77 therm_78 therm_79 therm_80 therm_81 therm_82 therm_83
++ therm_84 therm_85 therm_86 therm_87 therm_88 therm_89 therm_90 therm_91 therm_92 therm_93 therm_94 therm_95
++ therm_96 therm_97 therm_98 therm_99 therm_100 therm_101 therm_102 therm_103 therm_104 therm_105 therm_106 therm_107
++ vctrl0 vctrlp0 vctrl1 vctrlp1 vctrl2 vctrlp2
+
+* edge selection, launch cells and the unsampled stage
+xfront event data clear_n clk clkd q fired s0_0 sb0_0 f0_0 fb0_0 s1_0 sb1_0 f1_0 fb1_0 s2_0 sb2_0 f2_0 fb2_0
++ vctrl0 vctrlp0 vctrl1 vctrlp1 vctrl2 vctrlp2 vdd vss interpolator_front
 
 * sampled stages
 xstage1 s0_0 sb0_0 s0_1 sb0_1 f0_0 fb0_0 f0_1 fb0_1 therm_0

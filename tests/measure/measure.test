@@ -68,6 +68,48 @@ test arrival-worst-small {bends of half the size read about half the INL} -body 
     expr {[figure $figures inl_lsb] > 0.35 && [figure $figures inl_lsb] < 0.43}
 } -result 1
 
+test window-read {omega at the caught event, less the intercept of 7 ps} -body {
+    set text "[arrival_text 40.0]\nrecord event 5e-10"
+    set figures [window_figures $text "record catch 1.201e-09 0.2\nclkd_skew_ps = 0.5"]
+    list [format %.2f [figure $figures omega_ps]] [format %.4f [figure $figures omega_lsb]] \
+        [format %.4f [figure $figures phi_lsb]] [format %.4f [figure $figures omega_phi_lsb]]
+} -result {300.00 7.5000 0.1750 7.3250}
+
+test window-later-catch {a catch 40 ps later reads one LSB less} -body {
+    set text "[arrival_text 40.0]\nrecord event 5e-10"
+    format %.4f [figure [window_figures $text "record catch 1.241e-09 0.2\nclkd_skew_ps = 0.5"] omega_lsb]
+} -result 6.5000
+
+test window-doubled {a doubled LSB reads half the LSB count} -body {
+    set text "[arrival_text 80.0]\nrecord event 5e-10"
+    format %.4f [figure [window_figures $text "record catch 1.201e-09 0.2\nclkd_skew_ps = 0.5"] omega_lsb]
+} -result 3.7500
+
+test window-selector-figures {the selector deck's own figures are carried over} -body {
+    set text "[arrival_text 40.0]\nrecord event 5e-10"
+    figure [window_figures $text "record catch 1.201e-09 0.2\nclkd_skew_ps = 0.5"] clkd_skew_ps
+} -result 0.5
+
+test window-no-catch {a catch log without its record is refused} -body {
+    window_figures "[arrival_text 40.0]\nrecord event 5e-10" "catch 1.2e-09 0.2"
+} -returnCodes error -match glob -result {expected one catch record*}
+
+test window-unresolved {a catch window wider than 1 ps is refused} -body {
+    window_figures "[arrival_text 40.0]\nrecord event 5e-10" "record catch 1.2e-09 3.0\nclkd_skew_ps = 0.5"
+} -returnCodes error -match glob -result {*not resolved*}
+
+test window-no-event {an arrival log without its event record is refused} -body {
+    window_figures [arrival_text 40.0] "record catch 1.2e-09 0.2\nclkd_skew_ps = 0.5"
+} -returnCodes error -match glob -result {expected one event record*}
+
+test deck-read {figures printed by a deck are read, other lines are not} -body {
+    deck_figures "title\nomega_lsb = 10.002\nvctrl 1.0 line D 120 ps\nlate_ok = 1\nname = text"
+} -result {omega_lsb 10.002 late_ok 1}
+
+test deck-empty {a log without figures is refused} -body {
+    deck_figures "title\nno figures here"
+} -returnCodes error -match glob -result {*no figures*}
+
 test convert-error {a code one LSB above the interval reads an error of 1} -body {
     figure [convert_figures "record code 2749" 109.92] error_lsb
 } -result 1.0
