@@ -1,5 +1,9 @@
 mismatch: vernier difference of one sampled stage, three tiles in a row
+.include $ROOT/spice/selector.spice
+.include $ROOT/spice/clock.spice
+.include $ROOT/spice/trim_dac.spice
 .include $ROOT/spice/tile.spice
+.include $ROOT/spice/interpolator.spice
 .include $ROOT/benches/drivers.spice
 
 * vctrl for D = 120 ps at tt, and vctrlp as the trim_dac mirror gives it there:
@@ -10,62 +14,59 @@ mismatch: vernier difference of one sampled stage, three tiles in a row
 
 vdd vdd 0 {vdd}
 
-* control voltages from sources through the tap-tree impedance and the
-* decoupling capacitors. The mirror and the string are held out because
-* their draw moves every stage of a channel alike and the trim removes it.
+* control voltages of each channel from sources through the tap-tree and mirror
+* impedances, decoupled by the trim DAC's own coupling. The mirror and the string
+* are held out because their draw moves every stage of a channel alike and the
+* trim removes it.
 vcontrol control_source 0 {control}
-rcontrol control_source vctrl 20k
-xdecouple0 vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xdecouple1 vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 vcontrol_p control_p_source 0 {control_p}
-rcontrol_p control_p_source vctrlp 2k
-xdecouple_p0 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xdecouple_p1 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+rcontrol0 control_source vctrl0 20k
+rcontrol_p0 control_p_source vctrlp0 2k
+xcoupling0 vctrl0 vctrlp0 vdd 0 trim_coupling
+rcontrol1 control_source vctrl1 20k
+rcontrol_p1 control_p_source vctrlp1 2k
+xcoupling1 vctrl1 vctrlp1 vdd 0 trim_coupling
+rcontrol2 control_source vctrl2 20k
+rcontrol_p2 control_p_source vctrlp2 2k
+xcoupling2 vctrl2 vctrlp2 vdd 0 trim_coupling
 
-* event pin to the two aligners
-vevent event_source 0 pulse(0 {vdd} 0.2n 50p 50p 5n 10n)
-xevent_pin event_source event vdd 0 pin_driver
-xslow_align event slow_y slow_yb vdd 0 edge_aligner
-xfast_align event fast_y fast_yb vdd 0 edge_aligner
-
-* launch cells and the unsampled fixed stage
-xlaunch_slow0 slow_y slow_yb ls0 lsb0 vdd 0 fixed_cell
-xlaunch_slow1 slow_y slow_yb ls1 lsb1 vctrl vctrlp vdd 0 launch1
-xlaunch_slow2 slow_y slow_yb ls2 lsb2 vctrl vctrlp vdd 0 launch2
-xlaunch_fast0 fast_y fast_yb lf0 lfb0 vdd 0 fixed_cell
-xlaunch_fast1 fast_y fast_yb lf1 lfb1 vdd 0 fixed_cell
-xlaunch_fast2 fast_y fast_yb lf2 lfb2 vdd 0 fixed_cell
-xfirst_slow0 ls0 lsb0 s0_0 sb0_0 vdd 0 fixed_cell
-xfirst_fast0 lf0 lfb0 f0_0 fb0_0 vdd 0 fixed_cell
-xfirst_slow1 ls1 lsb1 s1_0 sb1_0 vdd 0 fixed_cell
-xfirst_fast1 lf1 lfb1 f1_0 fb1_0 vdd 0 fixed_cell
-xfirst_slow2 ls2 lsb2 s2_0 sb2_0 vdd 0 fixed_cell
-xfirst_fast2 lf2 lfb2 f2_0 fb2_0 vdd 0 fixed_cell
+* pins, the event 1.5 ns ahead of the second clock edge, into the interpolator's front end
+vclock clock_source 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
+xclock_pin clock_source clock_pin vdd 0 pin_driver
+vevent event_source 0 pulse(0 {vdd} 3.5n 50p 50p 1n 100n)
+xevent_pin event_source event_pin vdd 0 pin_driver
+vclear clear_source 0 pwl(0 0 0.5n 0 0.55n {vdd})
+xclear_pin clear_source clear_n vdd 0 pin_driver
+xclock clock_pin clk_s clk_p clkd_s clkd_p vctrl0 vctrlp0 vdd 0 clock
+xfront event_pin vdd clear_n clk_s clkd_s q fired s0_0 sb0_0 f0_0 fb0_0 s1_0 sb1_0 f1_0 fb1_0 s2_0 sb2_0 f2_0 fb2_0
++ vctrl0 vctrlp0 vctrl1 vctrlp1 vctrl2 vctrlp2 vdd 0 interpolator_front
+xstop_clock clk_p clkd_p vdd 0 stop_clock_load
+xfired fired vdd 0 logic_load
 
 * three sampled tiles and a fourth as their load
 xstage1 s0_0 sb0_0 s0_1 sb0_1 f0_0 fb0_0 f0_1 fb0_1 q0_1
 + s1_0 sb1_0 s1_1 sb1_1 f1_0 fb1_0 f1_1 fb1_1 q1_1
 + s2_0 sb2_0 s2_1 sb2_1 f2_0 fb2_0 f2_1 fb2_1 q2_1
-+ vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd 0 tile
++ vctrl0 vctrlp0 vctrl1 vctrlp1 vctrl2 vctrlp2 vdd 0 tile
 xstage2 s0_1 sb0_1 s0_2 sb0_2 f0_1 fb0_1 f0_2 fb0_2 q0_2
 + s1_1 sb1_1 s1_2 sb1_2 f1_1 fb1_1 f1_2 fb1_2 q1_2
 + s2_1 sb2_1 s2_2 sb2_2 f2_1 fb2_1 f2_2 fb2_2 q2_2
-+ vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd 0 tile
++ vctrl0 vctrlp0 vctrl1 vctrlp1 vctrl2 vctrlp2 vdd 0 tile
 xstage3 s0_2 sb0_2 s0_3 sb0_3 f0_2 fb0_2 f0_3 fb0_3 q0_3
 + s1_2 sb1_2 s1_3 sb1_3 f1_2 fb1_2 f1_3 fb1_3 q1_3
 + s2_2 sb2_2 s2_3 sb2_3 f2_2 fb2_2 f2_3 fb2_3 q2_3
-+ vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd 0 tile
++ vctrl0 vctrlp0 vctrl1 vctrlp1 vctrl2 vctrlp2 vdd 0 tile
 xstage4 s0_3 sb0_3 s0_4 sb0_4 f0_3 fb0_3 f0_4 fb0_4 q0_4
 + s1_3 sb1_3 s1_4 sb1_4 f1_3 fb1_3 f1_4 fb1_4 q1_4
 + s2_3 sb2_3 s2_4 sb2_4 f2_3 fb2_3 f2_4 fb2_4 q2_4
-+ vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd 0 tile
++ vctrl0 vctrlp0 vctrl1 vctrlp1 vctrl2 vctrlp2 vdd 0 tile
 
 .control
 set num_threads=1
 option klu
 save s0_1 sb0_1 s0_2 sb0_2 s0_3 f0_1 fb0_1 f0_2 fb0_2 f0_3
 save s1_1 s1_3 f1_1 f1_3 s2_1 s2_3 f2_1 f2_3
-tran 1p 2n 0 5p
+tran 1p 9n 0 5p
 
 * The 50 % points of the wires within a stage split the delay unevenly
 * between the halves of a controlled cell, although its keepers tie them,

@@ -7,6 +7,7 @@ selector: clkd skew, launch pair skews and first flip-flop margin at the latest 
 .include $ROOT/benches/drivers.spice
 
 vdd vdd 0 {vdd}
+.csparam supply={vdd}
 xdac trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim0_6
 + trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim1_6
 + trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim2_6
@@ -33,14 +34,15 @@ xfired fired vdd 0 logic_load
 
 .control
 set num_threads=1
+option klu
 save v(vdd) clk_s clkd_s clkd_p fired xfront.xselect.ff1_q
 save xfront.slow_y xfront.slow_yb xfront.fast_y xfront.fast_yb
-let half = v(vdd)[0]/2
+let half = supply/2
 let catch = 4.6e-9
 let miss = 5.2e-9
 let event = vector(7)
 let event[0] = 0
-let event[1] = v(vdd)[0]
+let event[1] = supply
 let event[3] = 50e-12
 let event[4] = 50e-12
 let event[5] = 1e-9

@@ -1,143 +1,104 @@
 selector with the first flip-flop at its balance point
-
-.param t_base=2n t_fine=0 vc=1.04
 .include $ROOT/spice/selector.spice
 .include $ROOT/spice/clock.spice
-
-.subckt bench_inv a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
+.include $ROOT/spice/trim_dac.spice
+.include $ROOT/spice/tile.spice
+.include $ROOT/spice/interpolator.spice
+.include $ROOT/benches/drivers.spice
 
 vdd vdd 0 {vdd}
+.csparam supply={vdd}
+xdac trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim0_6
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim1_6
++ trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim2_6
++ vctrl0 vctrl1 vctrl2 vctrlp0 vctrlp1 vctrlp2 vdd 0 trim_dac
 
-* channel 0 bias through the mirror of the trim dac
-* A fixed control near the trimmed value is enough here, since only the order of the clock edges
-* matters.
-vctrl vctrl_src 0 {vc}
-rctrl vctrl_src vctrl0 1k
-xbias_n vctrlp0 vctrl0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbias_p vctrlp0 vctrlp0 vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-cdecouple vctrl0 0 1p
+* pins as in the arrival bench, with the clock held low until its edge at 2 ns
+vclock clock_source 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+xclock_pin clock_source clock_pin vdd 0 pin_driver
+vevent event_source 0 pulse(0 {vdd} 1.5n 50p 50p 1n 100n)
+xevent_pin event_source event_pin vdd 0 pin_driver
+vclear clear_source 0 pwl(0 0 0.5n 0 0.55n {vdd})
+xclear_pin clear_source clear_n vdd 0 pin_driver
 
-* pins through a source impedance and two kit stages
-* The event time is split in two parameters, so that the fine search keeps its digits when ngspice
-* writes the value back as text.
-vclear clear_src 0 pwl(0 0 0.4n 0 0.45n {vdd})
-rclear clear_src clear_r 500
-xclear1 clear_r clear_m vdd 0 bench_inv
-xclear2 clear_m clear_n vdd 0 bench_inv
-vclk clk_src 0 pulse(0 {vdd} 2n 40p 40p 1.96n 4n)
-rclk clk_src clk_r 200
-xclk1 clk_r clk_m vdd 0 bench_inv
-xclk2 clk_m clk_pin vdd 0 bench_inv
-vstart start_src 0 pwl(0 0 {t_base+t_fine} 0 {t_base+t_fine+40p} {vdd})
-rstart start_src start_r 200
-xstart1 start_r start_m vdd 0 bench_inv
-xstart2 start_m start_pin vdd 0 bench_inv
-
-* clock block and the start selector, the stop flip-flop clocks as loads
-xclock clk_pin clk_s clk_p clkd_s clkd_p vctrl0 vctrlp0 vdd 0 clock
-xsel_s start_pin vdd clear_n clk_s clkd_s q_s fired_s slow_s slow_sb fast_s fast_sb vctrl0 vctrlp0 vdd 0 selector
-xload_clk_p 0 clk_p clear_n lq1 lqb1 vdd 0 sdff
-xload_clkd_p 0 clkd_p clear_n lq2 lqb2 vdd 0 sdff
-
-* launch cells and a logic input as loads
-xload_ss0 slow_s slow_sb ls0 lsb0 vdd 0 fixed_cell
-xload_ss1 slow_s slow_sb ls1 lsb1 vctrl0 vctrlp0 vdd 0 launch1
-xload_ss2 slow_s slow_sb ls2 lsb2 vctrl0 vctrlp0 vdd 0 launch2
-xload_fs0 fast_s fast_sb lf0 lfb0 vdd 0 fixed_cell
-xload_fs1 fast_s fast_sb lf1 lfb1 vdd 0 fixed_cell
-xload_fs2 fast_s fast_sb lf2 lfb2 vdd 0 fixed_cell
-xlogic_s fired_s logic_s vdd 0 bench_inv
+* clock block, the START front end with its first sampled tile, the STOP flip-flops as clock loads
+xclock clock_pin clk_s clk_p clkd_s clkd_p vctrl0 vctrlp0 vdd 0 clock
+xfront event_pin vdd clear_n clk_s clkd_s q fired s0_0 sb0_0 f0_0 fb0_0 s1_0 sb1_0 f1_0 fb1_0 s2_0 sb2_0 f2_0 fb2_0
++ vctrl0 vctrlp0 vctrl1 vctrlp1 vctrl2 vctrlp2 vdd 0 interpolator_front
+xstage1 s0_0 sb0_0 s0_1 sb0_1 f0_0 fb0_0 f0_1 fb0_1 q0_1
++ s1_0 sb1_0 s1_1 sb1_1 f1_0 fb1_0 f1_1 fb1_1 q1_1
++ s2_0 sb2_0 s2_1 sb2_1 f2_0 fb2_0 f2_1 fb2_1 q2_1
++ vctrl0 vctrlp0 vctrl1 vctrlp1 vctrl2 vctrlp2 vdd 0 tile
+xstop_clock clk_p clkd_p vdd 0 stop_clock_load
+xfired fired vdd 0 logic_load
 
 .control
 set num_threads=1
-save vdd clk_s clkd_s fired_s fast_s xsel_s.ff1_q
-let catch = 1.8e-9
-let miss = 2.4e-9
-let fine_catch = 0
-let fine_miss = 0
-let mid = 0
-let fired_end = 0
-let window = 0
-let ff1_resolve = 0
-let ff1_margin = 0
-let edge_delay = 0
-let fired_clean = 0
-let fast_clean = 0
+option klu
+save v(vdd) clk_s clkd_s fired xfront.fast_y xfront.xselect.ff1_q
+let half = supply/2
+let catch = 1.6e-9
+let miss = 2.2e-9
+let event = vector(7)
+let event[0] = 0
+let event[1] = supply
+let event[3] = 50e-12
+let event[4] = 50e-12
+let event[5] = 1e-9
+let event[6] = 100e-9
 let step = 0
 
-* coarse search on the event time, fired within the first period or not
-while step < 16
-  let mid = (catch + miss)/2
-  alterparam t_base = $&mid
-  reset
-  tran 1p 5.6n 0 20p
-  let fired_end = v(fired_s)[length(v(fired_s))-1]
-  if fired_end > v(vdd)[0]/2
-    let catch = mid
+* search on the event time, fired within the first period or not
+* The event source is altered rather than a parameter, which ngspice would write back as text with
+* six digits, and which would make every run parse the trim DAC again.
+while step < 50
+  let event[2] = (catch + miss)/2
+  alter @vevent[pulse] = event
+  tran 2p 3.6n 0 20p
+  let fired_end = v(fired)[length(v(fired))-1]
+  if fired_end > half
+    let catch = event[2]
   else
-    let miss = mid
+    let miss = event[2]
   end
   destroy
   let step = step + 1
 end
-
-* fine search on a small offset from the last caught time
-alterparam t_base = $&catch
-let fine_miss = miss - catch
-let step = 0
-while step < 34
-  let mid = (fine_catch + fine_miss)/2
-  alterparam t_fine = $&mid
-  reset
-  tran 1p 5.6n 0 20p
-  let fired_end = v(fired_s)[length(v(fired_s))-1]
-  if fired_end > v(vdd)[0]/2
-    let fine_catch = mid
-  else
-    let fine_miss = mid
-  end
-  destroy
-  let step = step + 1
+if catch < 1.61e-9
+  echo "error: no event after 1.6 ns is taken on the edge at 2 ns"
+  quit 1
 end
-let window = fine_miss - fine_catch
+let window = miss - catch
 echo "balance window $&window s"
 
 * clean reference, the event 50 ps ahead of the balance point
-alterparam t_fine = -50e-12
-reset
-tran 1p 8.4n 0 20p
-let half = v(vdd)[0]/2
-meas tran fired_0 when v(fired_s)=$&half rise=1
-meas tran fast_0 when v(fast_s)=$&half rise=1
-let fired_clean = fired_0
-let fast_clean = fast_0
+let event[2] = catch - 50e-12
+alter @vevent[pulse] = event
+tran 2p 6.4n 0 20p
+meas tran fired_clean when v(fired)=$&half rise=1
+meas tran fast_clean when v(xfront.fast_y)=$&half rise=1
 destroy
 
 * last event caught in the first period
-alterparam t_fine = $&fine_catch
-reset
-tran 1p 8.4n 0 20p
-let half = v(vdd)[0]/2
+let event[2] = catch
+alter @vevent[pulse] = event
+tran 2p 6.4n 0 20p
 meas tran clk_1 when v(clk_s)=$&half rise=1 from=1.5n
 meas tran clkd_1 when v(clkd_s)=$&half rise=1 from=1.5n
-meas tran ff1_1 when v(xsel_s.ff1_q)=$&half rise=1
-meas tran fast_1 when v(fast_s)=$&half rise=1
+meas tran ff1_1 when v(xfront.xselect.ff1_q)=$&half rise=1
+meas tran fast_1 when v(xfront.fast_y)=$&half rise=1
 let ff1_resolve = (ff1_1 - clk_1)*1e12
 let ff1_margin = (clkd_1 - ff1_1)*1e12
 let edge_delay = (fast_1 - fast_clean)*1e12
 destroy
 
 * first event left to the next period, where the first flip-flop settles after the second sampled it
-alterparam t_fine = $&fine_miss
-reset
-tran 1p 8.4n 0 20p
-let half = v(vdd)[0]/2
+let event[2] = miss
+alter @vevent[pulse] = event
+tran 2p 6.4n 0 20p
 meas tran clk_2 when v(clk_s)=$&half rise=2 from=1.5n
-meas tran fired_2 when v(fired_s)=$&half rise=1
-meas tran fast_2 when v(fast_s)=$&half rise=1
+meas tran fired_2 when v(fired)=$&half rise=1
+meas tran fast_2 when v(xfront.fast_y)=$&half rise=1
 let late_fired = (fired_2 - clk_2)*1e12
 let fired_move = (fired_2 - fired_clean)*1e12
 let fast_move = (fast_2 - fast_clean)*1e12

@@ -75,44 +75,7 @@ xn vctrlp vctrl vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=1 nf=1 ad=0.58 as=0.58 p
 xp vctrlp vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=4.6 L=1 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
 .ends
 
-.subckt trim_channel vdd vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
-+ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35
-+ tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54
-+ tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 tap64 tap65 tap66 tap67 tap68 tap69 tap70 tap71 tap72 tap73
-+ tap74 tap75 tap76 tap77 tap78 tap79 tap80 tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90 tap91 tap92
-+ tap93 tap94 tap95 tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104 tap105 tap106 tap107 tap108 tap109 tap110
-+ tap111 tap112 tap113 tap114 tap115 tap116 tap117 tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127
-+ trim_0 trim_1 trim_2 trim_3 trim_4 trim_5 trim_6 vctrl vctrlp
-
-* select buffers
-xbuffer0 trim_0 sel0_b vdd vss trim_inverter
-xdriver0 sel0_b sel0 vdd vss trim_inverter
-xbuffer1 trim_1 sel1_b vdd vss trim_inverter
-xdriver1 sel1_b sel1 vdd vss trim_inverter
-xbuffer2 trim_2 sel2_b vdd vss trim_inverter
-xdriver2 sel2_b sel2 vdd vss trim_inverter
-xbuffer3 trim_3 sel3_b vdd vss trim_inverter
-xdriver3 sel3_b sel3 vdd vss trim_inverter
-xbuffer4 trim_4 sel4_b vdd vss trim_inverter
-xdriver4 sel4_b sel4 vdd vss trim_inverter
-xbuffer5 trim_5 sel5_b vdd vss trim_inverter
-xdriver5 sel5_b sel5 vdd vss trim_inverter
-xbuffer6 trim_6 sel6_b vdd vss trim_inverter
-xdriver6 sel6_b sel6 vdd vss trim_inverter
-
-* tap tree
-xtree vdd vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18
-+ tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37
-+ tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56
-+ tap57 tap58 tap59 tap60 tap61 tap62 tap63 tap64 tap65 tap66 tap67 tap68 tap69 tap70 tap71 tap72 tap73 tap74 tap75
-+ tap76 tap77 tap78 tap79 tap80 tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90 tap91 tap92 tap93 tap94
-+ tap95 tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104 tap105 tap106 tap107 tap108 tap109 tap110 tap111
-+ tap112 tap113 tap114 tap115 tap116 tap117 tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 sel0
-+ sel1 sel2 sel3 sel4 sel5 sel6 sel0_b sel1_b sel2_b sel3_b sel4_b sel5_b sel6_b vctrl tap_tree128
-
-xmirror vctrl vctrlp vdd vss trim_mirror
-
-* coupling
+.subckt trim_coupling vctrl vctrlp vdd vss
 * Every plate and every gate below it sits between vctrl and vctrlp, and none goes to a rail. A running
 * line raises vctrl and lowers vctrlp, which both speed it up; across these capacitors the two charges
 * mostly cancel, and the common move that is left barely changes the delay. The rails see only the line
@@ -184,6 +147,46 @@ xgate28 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.
 xgate29 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
 xgate30 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
 xgate31 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+.ends
+
+.subckt trim_channel vdd vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35
++ tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54
++ tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 tap64 tap65 tap66 tap67 tap68 tap69 tap70 tap71 tap72 tap73
++ tap74 tap75 tap76 tap77 tap78 tap79 tap80 tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90 tap91 tap92
++ tap93 tap94 tap95 tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104 tap105 tap106 tap107 tap108 tap109 tap110
++ tap111 tap112 tap113 tap114 tap115 tap116 tap117 tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127
++ trim_0 trim_1 trim_2 trim_3 trim_4 trim_5 trim_6 vctrl vctrlp
+
+* select buffers
+xbuffer0 trim_0 sel0_b vdd vss trim_inverter
+xdriver0 sel0_b sel0 vdd vss trim_inverter
+xbuffer1 trim_1 sel1_b vdd vss trim_inverter
+xdriver1 sel1_b sel1 vdd vss trim_inverter
+xbuffer2 trim_2 sel2_b vdd vss trim_inverter
+xdriver2 sel2_b sel2 vdd vss trim_inverter
+xbuffer3 trim_3 sel3_b vdd vss trim_inverter
+xdriver3 sel3_b sel3 vdd vss trim_inverter
+xbuffer4 trim_4 sel4_b vdd vss trim_inverter
+xdriver4 sel4_b sel4 vdd vss trim_inverter
+xbuffer5 trim_5 sel5_b vdd vss trim_inverter
+xdriver5 sel5_b sel5 vdd vss trim_inverter
+xbuffer6 trim_6 sel6_b vdd vss trim_inverter
+xdriver6 sel6_b sel6 vdd vss trim_inverter
+
+* tap tree
+xtree vdd vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18
++ tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37
++ tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56
++ tap57 tap58 tap59 tap60 tap61 tap62 tap63 tap64 tap65 tap66 tap67 tap68 tap69 tap70 tap71 tap72 tap73 tap74 tap75
++ tap76 tap77 tap78 tap79 tap80 tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90 tap91 tap92 tap93 tap94
++ tap95 tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104 tap105 tap106 tap107 tap108 tap109 tap110 tap111
++ tap112 tap113 tap114 tap115 tap116 tap117 tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 sel0
++ sel1 sel2 sel3 sel4 sel5 sel6 sel0_b sel1_b sel2_b sel3_b sel4_b sel5_b sel6_b vctrl tap_tree128
+
+xmirror vctrl vctrlp vdd vss trim_mirror
+
+xcoupling vctrl vctrlp vdd vss trim_coupling
 .ends
 
 .subckt trim_dac trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim0_6 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5
