@@ -111,10 +111,10 @@ let sxy = mean(index*held)*n
 let lsb = (n*sxy - sx*sy)/(n*sxx - sx*sx)
 let lsb_ps = lsb*1e12
 let moves = abs(stepped - held)/lsb
-let error_lsb = vecmax(moves)
+let move_lsb = vecmax(moves)
 let top_move_ps = (stepped[107] - held[107])*1e12
 echo "lsb_ps = $&lsb_ps"
 echo "top_move_ps = $&top_move_ps"
-echo "error_lsb = $&error_lsb"
+echo "threshold_move_lsb = $&move_lsb"
 .endc
 .end
