@@ -15,25 +15,25 @@ mismatch: vernier difference of one sampled stage, three tiles in a row
 vdd vdd 0 {vdd}
 
 * control voltages of each channel from sources through the tap-tree and mirror
-* impedances, decoupled by the trim DAC's own coupling. The mirror and the string
+* impedances, decoupled by the trim DAC's own network. The mirror and the string
 * are held out because their draw moves every stage of a channel alike and the
 * trim removes it.
 vcontrol control_source 0 {control}
 vcontrol_p control_p_source 0 {control_p}
 rcontrol0 control_source vctrl0 20k
 rcontrol_p0 control_p_source vctrlp0 2k
-xcoupling0 vctrl0 vctrlp0 vdd 0 trim_coupling
+xdecoupling0 vctrl0 vctrlp0 vdd 0 trim_decoupling
 rcontrol1 control_source vctrl1 20k
 rcontrol_p1 control_p_source vctrlp1 2k
-xcoupling1 vctrl1 vctrlp1 vdd 0 trim_coupling
+xdecoupling1 vctrl1 vctrlp1 vdd 0 trim_decoupling
 rcontrol2 control_source vctrl2 20k
 rcontrol_p2 control_p_source vctrlp2 2k
-xcoupling2 vctrl2 vctrlp2 vdd 0 trim_coupling
+xdecoupling2 vctrl2 vctrlp2 vdd 0 trim_decoupling
 
-* pins, the event 1.5 ns ahead of the second clock edge, into the interpolator's front end
-vclock clock_source 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
+* pins, the event 0.7 ns ahead of the first clock edge, into the interpolator's front end
+vclock clock_source 0 pulse(0 {vdd} 1.5n 50p 50p 1.95n 4n)
 xclock_pin clock_source clock_pin vdd 0 pin_driver
-vevent event_source 0 pulse(0 {vdd} 3.5n 50p 50p 1n 100n)
+vevent event_source 0 pulse(0 {vdd} 0.8n 50p 50p 1n 100n)
 xevent_pin event_source event_pin vdd 0 pin_driver
 vclear clear_source 0 pwl(0 0 0.5n 0 0.55n {vdd})
 xclear_pin clear_source clear_n vdd 0 pin_driver
@@ -66,7 +66,7 @@ set num_threads=1
 option klu
 save s0_1 sb0_1 s0_2 sb0_2 s0_3 f0_1 fb0_1 f0_2 fb0_2 f0_3
 save s1_1 s1_3 f1_1 f1_3 s2_1 s2_3 f2_1 f2_3
-tran 1p 9n 0 5p
+tran 1p 5n 0 5p
 
 * The 50 % points of the wires within a stage split the delay unevenly
 * between the halves of a controlled cell, although its keepers tie them,

@@ -75,78 +75,145 @@ xn vctrlp vctrl vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=1 nf=1 ad=0.58 as=0.58 p
 xp vctrlp vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=4.6 L=1 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
 .ends
 
-.subckt trim_coupling vctrl vctrlp vdd vss
-* Every plate and every gate below it sits between vctrl and vctrlp, and none goes to a rail. A running
-* line raises vctrl and lowers vctrlp, which both speed it up; across these capacitors the two charges
-* mostly cancel, and the common move that is left barely changes the delay. The rails see only the line
-* gates and the channel-to-body capacitance of these gates, about 12 pF on vctrlp at ff_1v89_85.
-* 32 pairs read 0.028 to 0.036 LSB at the three corners; 34 gain only 0.001 LSB at ff_1v89_85.
-xcouple0 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple1 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple2 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple3 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple4 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple5 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple6 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple7 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple8 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple9 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple10 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple11 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple12 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple13 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple14 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple15 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple16 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple17 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple18 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple19 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple20 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple21 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple22 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple23 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple24 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple25 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple26 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple27 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple28 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple29 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple30 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcouple31 vctrl vctrlp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-* Use low-threshold gates here: vctrl exceeds vctrlp by only 0.51 V at ff_1v89_85 and the body sits
-* 0.47 V below the channel, so a standard nfet is only partly inverted there (1.5 pF against 1.9 pF under a plate).
-xgate0 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate1 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate2 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate3 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate4 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate5 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate6 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate7 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate8 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate9 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate10 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate11 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate12 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate13 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate14 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate15 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate16 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate17 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate18 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate19 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate20 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate21 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate22 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate23 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate24 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate25 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate26 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate27 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate28 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate29 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate30 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
-xgate31 vctrlp vctrl vctrlp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+.subckt trim_decoupling vctrl vctrlp vdd vss
+
+* vctrl to vss
+* The nfet starving gates are held to vss and the pfet ones to vdd, so a step of vdd leaves every
+* starving current as it was. Capacitance across the two, as used before, let vctrlp follow vss and
+* put a 10 mV step in full on the pfets (1.85 LSB at the top of the window at tt).
+xlow_plate0 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate1 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate2 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate3 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate4 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate5 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate6 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate7 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate8 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate9 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate10 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate11 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate12 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate13 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate14 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate15 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate16 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate17 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate18 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate19 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate20 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate21 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate22 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate23 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate24 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate25 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate26 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate27 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate28 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate29 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate30 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_plate31 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xlow_gate0 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate1 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate2 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate3 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate4 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate5 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate6 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate7 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate8 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate9 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate10 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate11 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate12 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate13 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate14 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate15 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate16 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate17 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate18 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate19 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate20 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate21 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate22 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate23 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate24 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate25 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate26 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate27 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate28 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate29 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate30 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xlow_gate31 vss vctrl vss vss sky130_fd_pr__nfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+
+* vctrlp to vdd
+* 22 of the 32 plates over the pfet gates go to vss, so that vctrlp follows about four fifths of a step of
+* vdd. The fixed cells of the fast line speed up with vdd, and the starving pfets must gain a little
+* drive to follow them.
+xhigh_plate0 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate1 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate2 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate3 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate4 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate5 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate6 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate7 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate8 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate9 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate10 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate11 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate12 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate13 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate14 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate15 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate16 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate17 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate18 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate19 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate20 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate21 vctrlp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate22 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate23 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate24 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate25 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate26 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate27 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate28 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate29 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate30 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_plate31 vctrlp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xhigh_gate0 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate1 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate2 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate3 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate4 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate5 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate6 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate7 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate8 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate9 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate10 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate11 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate12 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate13 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate14 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate15 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate16 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate17 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate18 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate19 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate20 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate21 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate22 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate23 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate24 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate25 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate26 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate27 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate28 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate29 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate30 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
+xhigh_gate31 vdd vctrlp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=18 nf=4 ad=5.22 as=5.22 pd=38.6 ps=38.6
 .ends
 
 .subckt trim_channel vdd vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
@@ -186,7 +253,7 @@ xtree vdd vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap1
 
 xmirror vctrl vctrlp vdd vss trim_mirror
 
-xcoupling vctrl vctrlp vdd vss trim_coupling
+xdecoupling vctrl vctrlp vdd vss trim_decoupling
 .ends
 
 .subckt trim_dac trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim0_6 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5
