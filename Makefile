@@ -6,7 +6,7 @@ CORNER ?= tt
 INTERVAL ?= 109915ps
 JOBS ?= 8
 
-.PHONY: all netlist convert test signoff spread goal-benches
+.PHONY: all netlist convert test signoff spread
 
 all: netlist cosim
 
@@ -37,10 +37,3 @@ signoff: netlist cosim
 # untrimmed D against VCTRL at the three corners, about 8 minutes each
 spread: netlist
 	for corner in tt ss_1v71_m20 ff_1v89_85; do signoff sim $(CONFIG) spread --corner $$corner || exit 1; done
-
-# benches that only goals read, which signoff run does not run; prints their figures at each corner
-GOAL_BENCHES := selector selector_tau selector_idle selector_late dac dac_kickback
-
-goal-benches: netlist
-	for bench in $(GOAL_BENCHES); do for corner in tt ss_1v71_m20 ff_1v89_85; do \
-		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done

@@ -24,7 +24,7 @@ First review
      - Omega carried the uncancelled latch and FF2 delays and one aligner: 10 to 15 LSB against a window that ends at 10. Events just after a capture lost 2 to 5 LSB.
      - serious
      - The slow path mirrors the fast one (aligner, two fixed cells, replica FF2, aligner), so Omega is twice D plus FF1's setup time.
-     - ``selector`` bench, Omega between 5 and 8 LSB as a goal at every corner (6.14 to 6.34 LSB on the schematic).
+     - ``arrival`` bench with its ``selector`` deck, the project's omega row: Omega - phi between 5 and 8 LSB at every corner; the planted fault replica_left_out must fail it.
    * - R3
      - A dynamic event latch left armed at ff_1v89_85 loses its node in about 1 us, so a false FIRED_S completes a false conversion about once a microsecond in the dark.
      - serious
@@ -34,12 +34,12 @@ First review
      - Flip-flops that do not regenerate rest mid-rail when the event falls within a fraction of a picosecond of FF1's edge, and FIRED comes up to nanoseconds late.
      - serious
      - ``sdff`` has a strong cross-coupled master with a short pull-up boost after the clock edge. The TSPC samplers have a regenerative keeper on the output.
-     - ``selector_tau`` bench, FF1 data edge swept in 0.05 ps steps at ss_1v71_m20, resolution time constant at most 30 ps as a goal.
+     - ``selector_tau`` bench, FF1 data edge swept in 0.05 ps steps, resolution time constant at most 30 ps as the project's ff1_tau row at every corner.
    * - R5
      - A 7-bit DAC between the rails could not hold D to 0.5 % over corners, and channels rounding apart gave fine INL near 2 LSB.
      - serious
      - The string's foot is a replica of the starving nfet, so VCTRL follows threshold, temperature and supply. Taps are shaped around the trimmed code. The untrimmed spread of D against VCTRL was measured before the string was sized.
-     - ``dac`` bench (span and step as goals), ``arrival`` bench (period and mean LSB rows) at every corner.
+     - ``dac`` bench (span, step, string current and tap error as project rows), ``arrival`` bench (period and mean LSB rows) at every corner.
    * - R6
      - The trim procedure used transitions that leave the window, hid the trimmed channel behind a majority, and needed days of CPU per corner.
      - serious
@@ -69,7 +69,7 @@ First review
      - A VCTRL kickback rule of 0.5 mV needed about 200 pF for each VCTRL.
      - moderate
      - The rule limits the change of D that one conversion causes, and the decoupling capacitors are sized from it (see S3 for the whole line).
-     - ``dac_kickback`` bench, kickback as a goal.
+     - ``dac_kickback`` bench, the project's kickback row.
 
 Second review
 -------------
@@ -97,7 +97,7 @@ Second review
      - A kickback allowance of 0.05 LSB for each stage adds up along the 36 stages that share one VCTRL, to about 1.6 LSB, and builds up at the full rate.
      - serious
      - The kickback allowance is 0.05 LSB for the delay of a whole line, with the conversions repeated at 5 Mconversions/s.
-     - ``dac_kickback`` bench, kickback of a whole line over four conversions at 200 ns as a goal: met at every corner with coupling-only decoupling and the first controlled cell, missed again (0.088 to 0.124 LSB) since the cell's starving devices grew for its keepers; the miss stands in the pending list.
+     - ``dac_kickback`` bench, kickback of a whole line over four conversions at 200 ns as the project's kickback row: met at every corner with coupling-only decoupling and the first controlled cell, missed again (0.088 to 0.124 LSB) since the cell's starving devices grew for its keepers, and further since the decoupling went to the rails for the supply step (``doc/notes/supply-step.md``).
    * - S4
      - The trim procedure takes channel 0's offset from one transition whose position depends on the untrimmed D, so a part starting at 138 ps settles 1.1 % off.
      - serious
