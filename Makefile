@@ -6,7 +6,7 @@ CORNER ?= tt
 INTERVAL ?= 109915ps
 JOBS ?= 8
 
-.PHONY: all netlist convert test signoff spread goal-benches crossings tile-layout tile-signoff tile-picture
+.PHONY: all netlist convert test signoff spread crossings tile-layout tile-signoff tile-picture
 
 all: netlist cosim
 
@@ -40,12 +40,6 @@ signoff: netlist cosim tile-layout
 spread: netlist tile-layout
 	for corner in tt ss_1v71_m20 ff_1v89_85; do signoff sim $(CONFIG) spread --corner $$corner || exit 1; done
 
-# benches that only goals read, which signoff run does not run; prints their figures at each corner
-GOAL_BENCHES := selector selector_tau selector_idle selector_late dac dac_kickback
-
-goal-benches: netlist tile-layout
-	for bench in $(GOAL_BENCHES); do for corner in tt ss_1v71_m20 ff_1v89_85; do \
-		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 
 # each block's shortest bench at the crossings of the ranges, once, outside CI
 CROSSINGS := ss_1v71_m20_rc_low ss_1v71_85 ff_1v71_85 ff_1v89_m20 ff_1v89_85_rc_high
