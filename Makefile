@@ -6,7 +6,7 @@ CORNER ?= tt
 INTERVAL ?= 109915ps
 JOBS ?= 8
 
-.PHONY: all netlist convert test signoff spread goal-benches
+.PHONY: all netlist convert test signoff spread goal-benches trim
 
 all: netlist cosim
 
@@ -22,6 +22,10 @@ build/xschem/%.spice: xschem/%.sch
 # INTERVAL is given in ps, as 109915ps
 convert: netlist cosim
 	signoff sim $(CONFIG) function --corner $(CORNER) --at interval_ns=$(shell echo $(INTERVAL) | sed 's/ps$$//' | awk '{printf "%.3f", $$1 / 1000}')
+
+# production trim of one corner: writes trim/$(CORNER).words
+trim: netlist cosim
+	signoff sim $(CONFIG) trim --corner $(CORNER)
 
 TCL_TESTS := $(wildcard tests/*/*.test)
 

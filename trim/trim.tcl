@@ -1,0 +1,295 @@
+set root [pwd]
+source [file join $root benches measure.tcl]
+source [file join $root benches kit_bins.tcl]
+source [file join $root trim search.tcl]
+source [file join $root trim codes.tcl]
+
+proc fail {message} {
+    puts stderr "trim.tcl: $message"
+    exit 1
+}
+
+proc require_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set; run this through signoff (make trim CORNER=name)"
+    }
+    return $::env($name)
+}
+
+# timing of benches/trim.sp: the CLK edge that selects START, and the end of a run
+set edge_ns 13.025
+set end_ns 30.0
+set read_after_ns 0.5
+# fast lines start about 1.5 ns after the edge and pass a stage in at most 85 ps
+set launch_ns 1.5
+set stage_ns 0.085
+
+set jobs 2
+set limit 40
+set probe 0
+foreach {key value} $argv {
+    switch -- $key {
+        -jobs {set jobs $value}
+        -limit {set limit $value}
+        -probe {set probe $value}
+        default {fail "unknown option $key"}
+    }
+}
+
+set corner [require_env SIGNOFF_CORNER]
+set header [require_env SIGNOFF_HEADER]
+set netlist [require_env SIGNOFF_NETLIST]
+set folder [require_env SIGNOFF_DIR]
+set words_file [file join $root trim $corner.words]
+if {[catch {trim_words $words_file} start_words]} {fail $start_words}
+
+# deck: title, corner header, cells, kit cells, then benches/trim.sp with $ROOT filled in
+proc write_deck {deck header} {
+    global root netlist folder
+    set text [string map [list {$ROOT} $root] [file_text [file join $root benches trim.sp]]]
+    foreach {line path} [regexp -all -inline -line {^\.include\s+(\S+)\s*$} $text] {
+        if {![file readable $path]} {fail "trim.sp includes $path, which is missing"}
+        set included [file_text $path]
+        if {[string first {$ROOT} $included] < 0} continue
+        set copy [file join $folder [file tail $path]]
+        set out [open $copy w]
+        puts -nonewline $out [string map [list {$ROOT} $root] $included]
+        close $out
+        set text [string map [list $line ".include $copy"] $text]
+    }
+    set lines [split $text \n]
+    set out [open $deck w]
+    puts $out [lindex $lines 0]
+    puts $out ".include $header"
+    puts $out ".include $netlist"
+    puts $out ".include [file join [require_env PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"
+    puts $out [join [lrange $lines 1 end] \n]
+    close $out
+}
+
+set deck [file join $folder trim.sp]
+write_deck $deck $header
+if {[catch {kit_header $header $deck $folder} reduced]} {fail "kit models: $reduced"}
+lassign $reduced header dropped
+puts "kit models: $dropped bins that no instance of trim.sp selects are left out"
+write_deck $deck $header
+
+# ngspice sessions
+set ticks [exec getconf CLK_TCK]
+
+proc cpu_seconds {process} {
+    global ticks
+    set handle [open /proc/$process/stat]
+    set fields [split [lindex [split [read $handle] ")"] end]]
+    close $handle
+    return [expr {([lindex $fields 12] + [lindex $fields 13]) / double($ticks)}]
+}
+
+proc session_open {index} {
+    global deck folder sessions
+    set channel [open |[list ngspice -p $deck 2>@1] r+]
+    fconfigure $channel -buffering line -blocking 0
+    dict set sessions $index [dict create channel $channel process [pid $channel] \
+        log [open [file join $folder session$index.log] w] lines {} done 0 cpu 0.0]
+    fileevent $channel readable [list session_read $index]
+    session_send $index [list "set num_threads=1" "option klu"]
+}
+
+proc session_read {index} {
+    global sessions
+    set channel [dict get $sessions $index channel]
+    while {[gets $channel line] >= 0} {
+        puts [dict get $sessions $index log] $line
+        if {[string trim $line] eq "@@done"} {
+            dict set sessions $index done 1
+            set ::session_event $index
+            return
+        }
+        dict with sessions $index {lappend lines $line}
+    }
+    if {[eof $channel]} {
+        dict set sessions $index done -1
+        set ::session_event $index
+    }
+}
+
+proc session_send {index commands} {
+    global sessions
+    dict set sessions $index lines {}
+    dict set sessions $index done 0
+    set channel [dict get $sessions $index channel]
+    foreach command $commands {puts $channel $command}
+    puts $channel "echo @@done"
+    flush $channel
+}
+
+# wait for the given sessions, and return their output lines
+proc session_wait {indices} {
+    global sessions
+    set output {}
+    while 1 {
+        set waiting 0
+        foreach index $indices {
+            if {[dict get $sessions $index done] == 0} {set waiting 1}
+        }
+        if {!$waiting} break
+        vwait ::session_event
+    }
+    foreach index $indices {
+        if {[dict get $sessions $index done] < 0} {
+            fail "ngspice session $index ended; see [file join $::folder session$index.log]"
+        }
+        lappend output [dict get $sessions $index lines]
+    }
+    return $output
+}
+
+set conversion 0
+set cpu_total 0.0
+set points_total 0
+
+proc conversion_commands {number request} {
+    global edge_ns end_ns read_after_ns launch_ns stage_ns
+    lassign $request channel words start_ps level
+    set start_ns [expr {$edge_ns - 0.025 + $start_ps / 1000.0}]
+    set from_ns [expr {$start_ns - 0.1}]
+    if {$level eq ""} {set level 36}
+    set to_ns [expr {$edge_ns + $launch_ns + ($level + 4) * $stage_ns}]
+    set pulses [expr {int(ceil(($to_ns - $from_ns) / 0.02))}]
+    set mode [expr {$channel + 1}]
+    set commands [list \
+        [format "alterparam start_ns=%.6f" $start_ns] \
+        [format "alterparam flight_from_ns=%.6f" $from_ns] \
+        "alterparam flight_pulses=$pulses" \
+        "alterparam mode_bit0=[expr {$mode & 1}]" \
+        "alterparam mode_bit1=[expr {($mode >> 1) & 1}]"]
+    foreach index {0 1 2} word $words {
+        for {set bit 0} {$bit < 7} {incr bit} {
+            lappend commands "alterparam word${index}_bit$bit=[expr {($word >> $bit) & 1}]"
+        }
+    }
+    set code "(v(code_0)"
+    for {set bit 1} {$bit < 13} {incr bit} {append code " + [expr {1 << $bit}]*v(code_$bit)"}
+    append code ")/v(logic_supply)"
+    lappend commands reset "option klu" "tran 10p ${end_ns}n 0 1n" \
+        "meas tran fired$number when v(fired_s)=0.9 rise=1" \
+        "meas tran valid$number when v(valid)=0.9 rise=1" \
+        "let read$number = valid$number + ${read_after_ns}n" \
+        "let volts$number = $code" \
+        "meas tran code$number find volts$number at=\$&read$number" \
+        "echo record conversion $number \$&fired$number \$&valid$number \$&code$number" \
+        "rusage all" "destroy all"
+    return $commands
+}
+
+proc conversion_result {number request lines} {
+    set record ""
+    set points ""
+    foreach line $lines {
+        if {[regexp "^record conversion $number (\\S+) (\\S+) (\\S+)\$" [string trim $line] -> fired valid code]} {
+            set record [list $fired $valid $code]
+        }
+        regexp {^Accepted timepoints = (\d+)} [string trim $line] -> points
+    }
+    if {$record eq ""} {
+        set errors [lsearch -all -inline -regexp $lines {(?i)error}]
+        fail "conversion $number ([lrange $request 0 2]) gave no code: [join $errors {; }]"
+    }
+    lassign $record fired valid volts
+    foreach value $record {
+        if {![string is double -strict $value]} {fail "conversion $number: unreadable record $record"}
+    }
+    set code [expr {int(round($volts))}]
+    if {abs($volts - $code) > 0.1} {fail "conversion $number: CODE pins not at logic levels ($volts)"}
+    return [list $code $fired $valid $points]
+}
+
+# the macro for trim::convert: requests spread over the sessions, in rounds
+proc spice_convert {requests} {
+    global sessions conversion cpu_total points_total
+    set indices [dict keys $sessions]
+    set codes {}
+    for {set first 0} {$first < [llength $requests]} {incr first [llength $indices]} {
+        set batch [lrange $requests $first [expr {$first + [llength $indices] - 1}]]
+        set used {}
+        set numbers {}
+        foreach request $batch index $indices {
+            if {$request eq ""} break
+            incr conversion
+            session_send $index [conversion_commands $conversion $request]
+            lappend used $index
+            lappend numbers $conversion
+        }
+        set outputs [session_wait $used]
+        foreach request $batch index $used number $numbers lines $outputs {
+            lassign [conversion_result $number $request $lines] code fired valid points
+            set cpu [cpu_seconds [dict get $sessions $index process]]
+            set spent [expr {$cpu - [dict get $sessions $index cpu]}]
+            dict set sessions $index cpu $cpu
+            set cpu_total [expr {$cpu_total + $spent}]
+            if {$points ne ""} {incr points_total $points}
+            puts [format "conversion %d: channel %d words %s START %.3f ps, count %d, FIRED_S %.4f ns, VALID %.4f ns, %s points, %.0f CPU s" \
+                $number [lindex $request 0] [lindex $request 1] [lindex $request 2] $code \
+                [expr {$fired * 1e9}] [expr {$valid * 1e9}] $points $spent]
+            flush stdout
+            lappend codes $code
+        }
+    }
+    return $codes
+}
+
+set sessions [dict create]
+for {set index 0} {$index < $jobs} {incr index} {session_open $index}
+set loaded [session_wait [dict keys $sessions]]
+foreach index [dict keys $sessions] lines $loaded {
+    foreach line $lines {
+        if {[regexp -nocase {^\s*error|fatal|unknown subckt} $line]} {
+            fail "ngspice could not load trim.sp: $line (see session$index.log)"
+        }
+    }
+    set cpu [cpu_seconds [dict get $sessions $index process]]
+    dict set sessions $index cpu $cpu
+    puts [format "session %d loaded in %.0f CPU s" $index $cpu]
+    set cpu_total [expr {$cpu_total + $cpu}]
+}
+
+set trim::echo 1
+trim::reset spice_convert $limit $jobs
+set started [clock seconds]
+set codes_file [file join $folder $corner.codes]
+if {$probe} {
+    coroutine ::trim::probe apply {{words jobs} {
+        yield [info coroutine]
+        set located [trim::locate_first 0 $words $jobs]
+        set increment [expr {$trim::target_ps * (1.0 - $trim::step_share / 2.0)}]
+        set longer [trim::word_test 0 $words $located $increment]
+        return [list $located $longer]
+    }} $start_words $jobs
+    if {[catch {trim::run_tasks ::trim::probe} result]} {
+        trim::write_codes $codes_file [dict get $trim::state records] "probe of make trim at $corner, stopped: $result"
+        fail $result
+    }
+    lassign [dict get $result ::trim::probe] located longer
+    trim::write_codes $codes_file [dict get $trim::state records] "probe of make trim at $corner"
+    puts "channel 0: level [lindex $located 0] at [format %.3f [lindex $located 1]] ps, bracket [format %.3f [lindex $located 2]] to [format %.3f [lindex $located 3]] ps"
+    puts "channel 0 at word [lindex $start_words 0]: D [expr {$longer ? "above" : "at or below"}] the compared increment"
+} else {
+    if {[catch {trim::search_all $start_words} result]} {
+        trim::write_codes $codes_file [dict get $trim::state records] "make trim at $corner, stopped: $result"
+        fail $result
+    }
+    lassign $result words located
+    trim::write_codes $codes_file [dict get $trim::state records] "make trim at $corner"
+    trim::write_words $words_file $corner $words $located
+    puts "words $words written to $words_file"
+}
+set wall [expr {[clock seconds] - $started}]
+foreach index [dict keys $sessions] {
+    puts [dict get $sessions $index channel] quit
+    catch {close [dict get $sessions $index channel]}
+    close [dict get $sessions $index log]
+}
+puts "conversions = [dict get $trim::state conversions]"
+puts [format "cpu_s = %.0f" $cpu_total]
+puts "points = $points_total"
+puts "wall_s = $wall"
