@@ -109,9 +109,15 @@ proc trim::points {low high count} {
 # trust until the bracket closes, and read then; a wrong end widens the bracket.
 proc trim::bracket {channel words level low high probes {low_read 0} {high_read 0}} {
     variable resolution_ps
+    variable increment_range
+    set span [expr {$high - $low}]
+    set origin [expr {($low + $high) / 2.0}]
     set left {}
     set right {}
     while 1 {
+        if {abs(($low + $high) / 2.0 - $origin) > [lindex $increment_range 1]} {
+            error "channel $channel: no count change to level $level within [lindex $increment_range 1] ps of [format %.1f $origin] ps, so the count does not follow START"
+        }
         set width [expr {$high - $low}]
         if {$width <= $resolution_ps} {
             set ends {}
@@ -130,14 +136,13 @@ proc trim::bracket {channel words level low high probes {low_read 0} {high_read 
         }
         if {[llength $left] && [llength $right] &&
             [tcl::mathfunc::max {*}$left] >= [tcl::mathfunc::min {*}$right]} {
-            error "channel $channel: counts do not fall with START at level $level (read [llength $left] left and [llength $right] right)"
+            error "channel $channel: the count does not fall as START moves later, at level $level"
         }
-        set width_before $width
         foreach start $starts code $codes {
             if {$code >= $level} {
                 if {$start >= $high} {
                     set low $high
-                    set high [expr {$high + $width_before}]
+                    set high [expr {$high + $span}]
                     set low_read 1
                     set high_read 0
                 } elseif {$start >= $low} {
@@ -147,7 +152,7 @@ proc trim::bracket {channel words level low high probes {low_read 0} {high_read 
             } else {
                 if {$start <= $low} {
                     set high $low
-                    set low [expr {$low - $width_before}]
+                    set low [expr {$low - $span}]
                     set high_read 1
                     set low_read 0
                 } elseif {$start <= $high} {
@@ -181,14 +186,30 @@ proc trim::locate_first {channel words probes} {
         }
     }
     if {![info exists low_read]} {set low_read 0}
-    return [bracket $channel $words $level $low $high $probes $low_read 1]
+    return [list {*}[bracket $channel $words $level $low $high $probes $low_read 1] $words]
+}
+
+# the level whose predicted offset lies within one increment left of the window's low end
+proc trim::inside_level {level offset increment} {
+    variable window_low_ps
+    while {$offset > $window_low_ps} {
+        incr level
+        set offset [expr {$offset - $increment}]
+    }
+    while {$offset <= $window_low_ps - $increment} {
+        incr level -1
+        set offset [expr {$offset + $increment}]
+    }
+    return [list $level $offset]
 }
 
 # a level whose offset is predicted within the given uncertainty
 proc trim::locate_near {channel words level predicted uncertainty probes} {
     variable resolution_ps
     set half [expr {max($uncertainty, $resolution_ps)}]
-    return [bracket $channel $words $level [expr {$predicted - $half}] [expr {$predicted + $half}] $probes]
+    set low [expr {$predicted - $half}]
+    set high [expr {$predicted + $half}]
+    return [list {*}[bracket $channel $words $level $low $high $probes] $words]
 }
 
 # the level near the top of the window that a located level predicts at D = increment
@@ -200,178 +221,215 @@ proc trim::high_level {located increment} {
     return [expr {min($level_high, $stages)}]
 }
 
-# True when the channel's D at the word exceeds the compared increment: the high
-# level then lies left of its prediction and the count there reads below it.
+# One conversion at the START offset where the high level would lie if D were the
+# compared increment. D at the words exceeds it when the count there reads below
+# that level. The located level was read at its own words, and is moved by the shift
+# that the DAC's taps predict for the words under test. Returns the answer and the
+# increment that the count itself puts D near, or "" when the count says nothing.
 proc trim::word_test {channel words located increment} {
-    lassign $located level offset
-    set level_high [high_level $located $increment]
+    lassign $located level offset low high located_words
+    if {$located_words ne ""} {
+        set offset [expr {$offset + [predicted_shift $channel $level $located_words $words]}]
+    }
+    set level_high [high_level [list $level $offset] $increment]
     set start [expr {$offset - ($level_high - $level) * $increment}]
     set code [lindex [ask [list [list $channel $words $start $level_high]]] 0]
-    return [expr {$code < $level_high}]
+    set estimate ""
+    if {$code > $level && $code < $::trim::stages} {
+        set estimate [expr {($offset - $start) / ($code - $level + 0.5)}]
+    }
+    return [list [expr {$code < $level_high}] $estimate]
 }
 
 proc trim::with_word {words channel word} {
     return [lreplace $words $channel $channel $word]
 }
 
-# smallest word whose D exceeds the compared increment, galloping out from a guess
-proc trim::search_word {channel words located guess} {
+# the word whose D the taps put at the target, from an estimate of D at another word
+proc trim::model_word {word increment} {
+    variable target_ps
+    variable step_share
+    variable word_max
+    set goal [expr {[tap_steps $word] + log($target_ps / $increment) / $step_share}]
+    set best 0
+    for {set candidate 0} {$candidate <= $word_max} {incr candidate} {
+        if {abs([tap_steps $candidate] - $goal) < abs([tap_steps $best] - $goal)} {set best $candidate}
+    }
+    return $best
+}
+
+# Binary search for the smallest word whose D exceeds the target less half a step,
+# so that the word found lies within half a step of the target. The first count
+# moves the guess to the word that the taps predict, and the search gallops out from
+# there until it has a bracket.
+proc trim::search_word {channel words located guess {jump 1}} {
     variable target_ps
     variable step_share
     variable word_max
     set increment [expr {$target_ps * (1.0 - $step_share / 2.0)}]
-    set tested [dict create]
-    set test {{word} {
-        upvar channel channel words words located located increment increment tested tested
-        if {![dict exists $tested $word]} {
-            dict set tested $word [trim::word_test $channel [trim::with_word $words $channel $word] $located $increment]
-        }
-        return [dict get $tested $word]
-    }}
-    # bracket: below is false or -1, above is true or word_max + 1
-    if {[apply $test $guess]} {
-        set above $guess
-        set stride 1
-        while 1 {
-            set word [expr {$above - $stride}]
-            if {$word < 0} {set word 0}
-            if {$word == $above} {set below -1; break}
-            if {[apply $test $word]} {
-                set above $word
-                if {$word == 0} {set below -1; break}
-                set stride [expr {$stride * 2}]
-            } else {
-                set below $word
-                break
-            }
-        }
-    } else {
-        set below $guess
-        set stride 1
-        while 1 {
-            set word [expr {$below + $stride}]
-            if {$word > $word_max} {set word $word_max}
-            if {$word == $below} {set above [expr {$word_max + 1}]; break}
-            if {[apply $test $word]} {
-                set above $word
-                break
-            } else {
-                set below $word
-                if {$word == $word_max} {set above [expr {$word_max + 1}]; break}
-                set stride [expr {$stride * 2}]
-            }
-        }
-    }
+    set below -1
+    set above [expr {$word_max + 1}]
+    set word $guess
+    set stride 1
+    set jumped [expr {!$jump}]
     while {$above - $below > 1} {
-        set middle [expr {($above + $below) / 2}]
-        if {[apply $test $middle]} {set above $middle} else {set below $middle}
+        lassign [word_test $channel [with_word $words $channel $word] $located $increment] longer estimate
+        if {$longer} {set above $word} else {set below $word}
+        # a count fixes D to about 1/60 of itself, some six words
+        if {!$jumped && $estimate ne "" && abs([model_word $word $estimate] - $word) > 8} {
+            set jumped 1
+            set next [model_word $word $estimate]
+        } else {
+            set jumped 1
+            set next [expr {$longer ? $word - $stride : $word + $stride}]
+            set stride [expr {$stride * 2}]
+        }
+        if {$next <= $below || $next >= $above} {
+            set next [expr {($above + $below) / 2}]
+        }
+        set word $next
     }
+    # at an end of the span, the end word must lie within a step of the target
     if {$above > $word_max} {
-        error "channel $channel: D stays below target at word $word_max, the end of the trim span"
+        set increment [expr {$target_ps * (1.0 - 1.5 * $step_share)}]
+        if {![lindex [word_test $channel [with_word $words $channel $word_max] $located $increment] 0]} {
+            error "channel $channel: D stays below the target at word $word_max, the end of the trim span"
+        }
+        return $word_max
     }
     if {$above == 0} {
-        trim::note "channel $channel: D exceeds the target already at word 0, the end of the trim span"
+        set increment [expr {$target_ps * (1.0 + $step_share / 2.0)}]
+        if {[lindex [word_test $channel [with_word $words $channel 0] $located $increment] 0]} {
+            error "channel $channel: D exceeds the target at word 0, the end of the trim span"
+        }
     }
     return $above
+}
+
+# taps of res_string: fine steps from word 27 to 105, growing 10.4 % a word outside
+proc trim::tap_steps {word} {
+    set total 0.0
+    for {set index 0} {$index < $word} {incr index} {
+        if {$index < 27} {
+            set total [expr {$total + pow(1.104, 27 - $index)}]
+        } elseif {$index >= 106} {
+            set total [expr {$total + pow(1.104, $index - 105)}]
+        } else {
+            set total [expr {$total + 1.0}]
+        }
+    }
+    return $total
+}
+
+# change of D from old to new words, taking D at the new words as the target
+proc trim::increment_change {channel old_words new_words} {
+    variable target_ps
+    variable step_share
+    set steps [expr {[tap_steps [lindex $new_words $channel]] - [tap_steps [lindex $old_words $channel]]}]
+    return [expr {$target_ps * (1.0 - exp(-$step_share * $steps))}]
 }
 
 # Offset of a located level at new words. Channel 0's word also moves Omega, through
 # the two controlled cells of the CLKD path, by twice its change of D.
 proc trim::predicted_shift {channel level old_words new_words} {
-    variable target_ps
-    variable step_share
-    set change [expr {$target_ps * $step_share * ([lindex $new_words $channel] - [lindex $old_words $channel])}]
-    set omega [expr {2.0 * $target_ps * $step_share * ([lindex $new_words 0] - [lindex $old_words 0])}]
-    return [expr {$omega - ($level + $channel / 3.0) * $change}]
+    set omega [expr {2.0 * [increment_change 0 $old_words $new_words]}]
+    return [expr {$omega - ($level + $channel / 3.0) * [increment_change $channel $old_words $new_words]}]
 }
 
-# the channel's located level again at new words, then the word again, until it holds
-proc trim::settle {channel words located guess probes} {
-    set searched 0
+# The channel's level is located again at each new word and the word searched again
+# from there, until the word holds. A level that was only predicted, within the
+# given uncertainty, is located after the first search whatever its word. The high
+# level is then located as well, right of the last test's START offset, and the two
+# levels fit the channel's increment.
+proc trim::settle {channel words located guess probes {uncertainty 0.0}} {
+    variable target_ps
+    variable step_share
+    set first 1
     while 1 {
-        set word [search_word $channel $words $located $guess]
-        incr searched
+        set word [search_word $channel $words $located $guess $first]
+        if {$word == [lindex $words $channel] && $uncertainty == 0.0} break
+        lassign $located level offset
         set new_words [with_word $words $channel $word]
-        if {$word == [lindex $words $channel] && $searched > 1} {
-            return [list $word $located]
-        }
-        lassign $located level offset low high
         set shift [predicted_shift $channel $level $words $new_words]
-        set uncertainty [expr {2.0 + 0.4 * abs($shift)}]
-        if {$word == [lindex $words $channel]} {
-            return [list $word $located]
-        }
-        set located [locate_near $channel $new_words $level [expr {$offset + $shift}] $uncertainty $probes]
-        note "channel $channel: word $word, level $level at [format %.2f [lindex $located 1]] ps"
+        lassign [inside_level $level [expr {$offset + $shift}] $target_ps] level predicted
+        set located [locate_near $channel $new_words $level $predicted \
+            [expr {$uncertainty + 2.0 + 0.3 * abs($shift)}] $probes]
+        note [format "channel %d: word %d, level %d at %.2f ps" $channel $word $level [lindex $located 1]]
         set words $new_words
         set guess $word
+        set first 0
+        set uncertainty 0.0
     }
+    lassign $located level offset
+    set increment [expr {$target_ps * (1.0 - $step_share / 2.0)}]
+    set level_high [high_level $located $increment]
+    set tested [expr {$offset - ($level_high - $level) * $increment}]
+    set width [expr {1.0 + 1.5 * ($level_high - $level) * $target_ps * $step_share}]
+    set high [list {*}[bracket $channel $words $level_high [expr {$tested - $width}] $tested $probes 0 1] $words]
+    note [format "channel %d: word %d, level %d at %.2f ps" $channel $word $level_high [lindex $high 1]]
+    return [list $word $located $high]
 }
 
 proc trim::channel_task {channel words located guess probes} {
     yield [info coroutine]
-    if {$located eq ""} {
+    lassign $located level offset uncertainty predicted
+    if {$level eq ""} {
         set located [locate_first $channel $words $probes]
-        note "channel $channel: level [lindex $located 0] at [format %.2f [lindex $located 1]] ps, words $words"
+        set uncertainty 0.0
+    } elseif {$predicted eq ""} {
+        set located [locate_near $channel $words $level $offset $uncertainty $probes]
+        set uncertainty 0.0
+    } else {
+        set located [list $level $offset $offset $offset $words]
     }
-    lassign [settle $channel $words $located $guess $probes] word located
-    return [list $word $located]
+    note [format "channel %d: level %d at %.2f ps, words %s" $channel [lindex $located 0] [lindex $located 1] $words]
+    return [settle $channel $words $located $guess $probes $uncertainty]
 }
 
-proc trim::run_channels {channels words guesses locateds probes} {
-    set tasks {}
-    foreach channel $channels guess $guesses located $locateds {
+proc trim::run_channels {words tasks probes} {
+    set names {}
+    foreach {channel located guess} $tasks {
         set name ::trim::task$channel
         coroutine $name trim::channel_task $channel $words $located $guess $probes
-        lappend tasks $name
+        lappend names $name
     }
-    return [run_tasks $tasks]
+    return [run_tasks $names]
 }
 
-# Trim channel 0 first, since its word moves Omega and with it every channel's
-# levels, then channels 1 and 2 side by side.
-proc trim::search_all {words} {
+# Channel 0 is trimmed first, since its word moves Omega and with it every channel's
+# levels; channels 1 and 2 then run side by side. A level found by an earlier trim
+# at these words (known, as {level offset}) is looked for within 8 ps of it.
+proc trim::search_all {words {known {}}} {
     variable state
     variable target_ps
+    variable step_share
     set jobs [dict get $state jobs]
-    set probes [expr {max(1, $jobs)}]
-    set result [run_channels 0 $words [lindex $words 0] {{}} $probes]
-    lassign [dict get $result ::trim::task0] word0 located0
+    set located0 {}
+    if {[dict exists $known 0]} {set located0 [list {*}[dict get $known 0] 8.0]}
+    set result [run_channels $words [list 0 $located0 [lindex $words 0]] $jobs]
+    lassign [dict get $result ::trim::task0] word0 low0 high0
+    set change [expr {$word0 - [lindex $words 0]}]
     set words [with_word $words 0 $word0]
-    set side [expr {max(1, $jobs / 2)}]
-    set locateds {}
-    foreach channel {1 2} {
-        lassign $located0 level offset
-        set predicted [expr {$offset - $channel * $target_ps / 3.0}]
-        if {$predicted < $::trim::window_low_ps - $target_ps} {
-            incr level -1
-            set predicted [expr {$predicted + $target_ps}]
-        }
-        lappend locateds [list $level $predicted $predicted $predicted]
-    }
-    set tasks {}
-    foreach channel {1 2} located $locateds {
-        set name ::trim::task$channel
-        coroutine $name trim::near_task $channel $words $located [lindex $words $channel] $side
-        lappend tasks $name
-    }
-    set result [run_tasks $tasks]
-    set located [dict create 0 $located0]
-    foreach channel {1 2} {
-        lassign [dict get $result ::trim::task$channel] word this
-        set words [with_word $words $channel $word]
-        dict set located $channel $this
-    }
-    return [list $words $located]
-}
 
-# channels 1 and 2 start from channel 0's level, moved by their launch offsets
-proc trim::near_task {channel words predicted guess probes} {
-    variable target_ps
-    yield [info coroutine]
-    lassign $predicted level offset
-    set located [locate_near $channel $words $level $offset [expr {0.25 * $target_ps}] $probes]
-    note "channel $channel: level $level at [format %.2f [lindex $located 1]] ps, words $words"
-    lassign [settle $channel $words $located $guess $probes] word located
-    return [list $word $located]
+    # channel k sits k/3 of its D left of channel 0, and moves with its own word
+    set tasks {}
+    lassign $low0 level offset
+    foreach channel {1 2} {
+        set word [lindex $words $channel]
+        set increment [expr {$target_ps - [increment_change $channel [with_word $words $channel $word] [with_word $words $channel $word0]]}]
+        set predicted [expr {$offset - ($level + $channel / 3.0) * ($increment - $target_ps) - $channel * $increment / 3.0}]
+        lassign [inside_level $level $predicted $increment] this predicted
+        set located [list $this $predicted 12.0 predicted]
+        if {[dict exists $known $channel]} {set located [list {*}[dict get $known $channel] 8.0]}
+        set guess [expr {max(0, min($::trim::word_max, $word + $change))}]
+        lappend tasks $channel $located $guess
+    }
+    set result [run_channels $words $tasks [expr {max(1, $jobs / 2)}]]
+    set levels [dict create 0 [list $low0 $high0]]
+    foreach channel {1 2} {
+        lassign [dict get $result ::trim::task$channel] word low high
+        set words [with_word $words $channel $word]
+        dict set levels $channel [list $low $high]
+    }
+    return [list $words $levels]
 }

@@ -274,13 +274,17 @@ if {$probe} {
     puts "channel 0: level [lindex $located 0] at [format %.3f [lindex $located 1]] ps, bracket [format %.3f [lindex $located 2]] to [format %.3f [lindex $located 3]] ps"
     puts "channel 0 at word [lindex $start_words 0]: D [expr {$longer ? "above" : "at or below"}] the compared increment"
 } else {
-    if {[catch {trim::search_all $start_words} result]} {
+    set known [trim::known_levels $words_file $start_words]
+    if {[catch {trim::search_all $start_words $known} result]} {
         trim::write_codes $codes_file [dict get $trim::state records] "make trim at $corner, stopped: $result"
         fail $result
     }
-    lassign $result words located
-    trim::write_codes $codes_file [dict get $trim::state records] "make trim at $corner"
-    trim::write_words $words_file $corner $words $located
+    lassign $result words levels
+    set records [dict get $trim::state records]
+    trim::write_codes $codes_file $records "make trim at $corner"
+    if {[catch {trim::result_lines $records $levels} lines]} {fail $lines}
+    trim::write_words $words_file $corner $words $lines
+    foreach line $lines {puts $line}
     puts "words $words written to $words_file"
 }
 set wall [expr {[clock seconds] - $started}]

@@ -29,7 +29,7 @@ proc standin::increment {reference word} {
 
 proc standin::load {path} {
     variable model
-    set model [dict create step_share 0.0027 reference_word 64 scale 1.0 launch_error {0.0 0.0 0.0} \
+    set model [dict create step_share 0.003 reference_word 64 scale 1.0 launch_error {0.0 0.0 0.0} \
         omega_rest_ps 60.0 phi_ps 40.0 period_ps 4000.0 swapped 0 reversed 0 conversions 0]
     set handle [open $path]
     foreach line [split [read $handle] \n] {
