@@ -25,13 +25,15 @@ set launch_ns 1.5
 set stage_ns 0.085
 
 set jobs 2
-set limit 40
+set limit ""
 set probe 0
+set words_folder [file join $root trim]
 foreach {key value} $argv {
     switch -- $key {
         -jobs {set jobs $value}
         -limit {set limit $value}
         -probe {set probe $value}
+        -words {set words_folder [file normalize $value]}
         default {fail "unknown option $key"}
     }
 }
@@ -40,7 +42,7 @@ set corner [require_env SIGNOFF_CORNER]
 set header [require_env SIGNOFF_HEADER]
 set netlist [require_env SIGNOFF_NETLIST]
 set folder [require_env SIGNOFF_DIR]
-set words_file [file join $root trim $corner.words]
+set words_file [file join $words_folder $corner.words]
 if {[catch {trim_words $words_file} start_words]} {fail $start_words}
 
 # deck: title, corner header, cells, kit cells, then benches/trim.sp with $ROOT filled in
@@ -89,8 +91,9 @@ proc session_open {index} {
     global deck folder sessions
     set channel [open |[list ngspice -p $deck 2>@1] r+]
     fconfigure $channel -buffering line -blocking 0
-    dict set sessions $index [dict create channel $channel process [pid $channel] \
-        log [open [file join $folder session$index.log] w] lines {} done 0 cpu 0.0]
+    set log [open [file join $folder session$index.log] w]
+    fconfigure $log -buffering line
+    dict set sessions $index [dict create channel $channel process [pid $channel] log $log lines {} done 0 cpu 0.0]
     fileevent $channel readable [list session_read $index]
     session_send $index [list "set num_threads=1" "option klu"]
 }
@@ -253,6 +256,10 @@ foreach index [dict keys $sessions] lines $loaded {
     set cpu_total [expr {$cpu_total + $cpu}]
 }
 
+# A trim that starts from levels of an earlier trim at its words is held to 40
+# conversions; one from design-time words needs about twice as many.
+set known [trim::known_levels $words_file $start_words]
+if {$limit eq ""} {set limit [expr {[dict size $known] == 3 ? 40 : 100}]}
 set trim::echo 1
 trim::reset spice_convert $limit $jobs
 set started [clock seconds]
@@ -274,7 +281,6 @@ if {$probe} {
     puts "channel 0: level [lindex $located 0] at [format %.3f [lindex $located 1]] ps, bracket [format %.3f [lindex $located 2]] to [format %.3f [lindex $located 3]] ps"
     puts "channel 0 at word [lindex $start_words 0]: D [expr {$longer ? "above" : "at or below"}] the compared increment"
 } else {
-    set known [trim::known_levels $words_file $start_words]
     if {[catch {trim::search_all $start_words $known} result]} {
         trim::write_codes $codes_file [dict get $trim::state records] "make trim at $corner, stopped: $result"
         fail $result

@@ -1,0 +1,24 @@
+# Stand-in for ngspice -p on benches/trim.sp: answers each conversion that trim/trim.tcl
+# sends with the count of the stand-in case named in TRIM_STANDIN.
+source [file join [file dirname [info script]] standin.tcl]
+standin::load $env(TRIM_STANDIN)
+array set parameter {}
+fconfigure stdout -buffering line
+while {[gets stdin line] >= 0} {
+    puts "ngspice -> $line"
+    if {[regexp {^alterparam (\w+)=(\S+)$} $line -> name value]} {set parameter($name) $value}
+    if {[regexp {^echo record conversion (\d+)} $line -> number]} {
+        set words {}
+        foreach channel {0 1 2} {
+            set word 0
+            for {set bit 0} {$bit < 7} {incr bit} {incr word [expr {$parameter(word${channel}_bit$bit) << $bit}]}
+            lappend words $word
+        }
+        set channel [expr {$parameter(mode_bit0) + 2 * $parameter(mode_bit1) - 1}]
+        set start [expr {($parameter(start_ns) - 13.0) * 1000.0}]
+        puts "record conversion $number 1.4e-08 2.91e-08 [standin::count $channel $words $start]"
+        puts "Accepted timepoints = 3000"
+    }
+    if {$line eq "echo @@done"} {puts "@@done"}
+    if {$line eq "quit"} break
+}
