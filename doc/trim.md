@@ -1,0 +1,60 @@
+# Production trim
+
+`make trim CORNER=name` sets the three 7-bit trim words of one corner so that D, the excess of a controlled stage over a fixed stage, is 3 LSB = 120 ps in every channel, and writes them to `trim/CORNER.words`, which every bench at that corner reads. It works as a tester would: it simulates the whole macro on transistors (aldvern_core with aldvern_ctrl in d_cosim), drives START against CLK, and reads only CODE, with MODE set to 1, 2 or 3 for the raw count of channel 0, 1 or 2.
+
+## Levels
+
+A START offset s is counted in ps from the CLK edge that selects the event, so s is negative and the fine interval is Omega - s. The raw count of channel k falls by one at each level
+
+    a(k, c) = (Omega - phi) - (c + k/3) * D_k
+
+and two levels N apart lie N * D_k apart in START. The procedure uses only levels whose offsets lie between -3880 and -120 ps, so that each stays at least 3 LSB inside the window, for the D at hand, while the words move. The low level of a channel is the latest level at or before -120 ps, and the high level is the earliest that a START offset inside the window can reach, about 30 levels further on.
+
+## Procedure
+
+1. Locate the low level of channel 0 to 1 ps or better: one conversion at -120 ps gives the count c, so level c + 1 lies within 160 ps before it, and conversions then halve (or, with two sessions, third) the bracket.
+2. Search the word of channel 0. Each test is one conversion at the offset where the high level would lie if D were the target less half a DAC step, a(low) - N * D; a count below the high level means D exceeds that, so the binary search finds the smallest such word, which lies within half a step of the target. The search gallops out from the starting word, and a count far from its level moves the first guess to the word that the taps predict.
+3. Locate the low level again at the new word, within the shift that the taps predict (channel 0's word also moves Omega by twice its change of D, through the CLKD path), and search again from there. This repeats until the word holds.
+4. Locate the high level at the final word within the bracket that the last test leaves, and fit the channel's increment through the two levels.
+5. Channels 1 and 2 follow side by side at channel 0's final word, starting from channel 0's low level moved by their launch offsets, and go through steps 2 to 4. Their words move neither Omega nor channel 0.
+
+Each word test compensates the located level for the shift that the taps predict between the words where it was read and the words under test, taking D at the tested word as the target, since that is where the answer matters. The taps' model is the design of res_string: fine steps of 0.27% of D from word 27 to word 105, growing 10.4% a word outside. A word at an end of the span is kept only if it lies within a step of the target; otherwise the trim fails.
+
+## Files
+
+| File | Contents |
+|---|---|
+| trim/trim.tcl | the procedure's entry, run by the trim bench: deck, ngspice sessions, the words file |
+| trim/search.tcl | level location, word search and the order of the channels |
+| trim/codes.tcl | code files, the increment fit, the words file's lines |
+| benches/trim.sp | the whole macro for one raw count: START, MODE and the words as parameters, STOP held low |
+| trim/CORNER.words | the words, with the levels and the fitted increment of each channel and the commit that made them |
+| CORNER.codes (run folder) | every conversion: channel, words, START offset, count, closed by an end line |
+| tests/trim/trim.test | tests on a Tcl stand-in of the raw counts (tests/trim/standin.tcl) and cases in tests/cases/ |
+
+A code file holds one conversion a line and ends with `# end of N conversions`, so that a file cut short fails to read. The fit brackets each level by neighbouring START offsets whose counts differ by one, no more than 4 ps apart, and takes a least-squares line through at least two levels. It fails when a count rises as START moves later (as with START and STOP swapped), and when the increment lies outside 80 to 200 ps, which is beyond the DAC's span at every corner (a doubled LSB gives 240 ps).
+
+The words file keeps the format that benches/measure.tcl reads (`trimK WORD` lines under comments). Its comment lines carry each channel's low level and the words where it was read, and a later trim from those words starts by locating each level within 8 ps of it.
+
+## Running
+
+    make trim CORNER=tt
+    signoff sim signoff/aldvern.toml trim --corner tt        (the same, without the netlist and cosim rules)
+    signoff sim signoff/aldvern.toml trim_probe --corner tt  (channel 0's low level and one word test, for cost)
+
+The trim bench is a command bench that no row reads, so `signoff run` never runs it. It runs two ngspice sessions (`-jobs`), each with one thread, in the run folder of signoff, and prints each conversion with its count, FIRED_S and VALID times, accepted time points and CPU seconds. A trim from words whose levels the file carries stops after 40 conversions; one from design-time words, after 100 (`-limit` sets another).
+
+Each conversion is a transient of its own in one session: the words, START and MODE are set with `alterparam`, and `reset` re-evaluates them, which keeps the session's parse and its mismatch draw (doc/notes/cosim-reset.md). Reset ends at 2.05 ns, the CLK edge at 5 ns arms the logic, the edge at 13.025 ns selects START, and VALID rises at about 29.14 ns, 16 ns later. The maximum step is 5 ps from 0.1 ns before START until the fast lines have passed four stages beyond the level read, and 1 ns elsewhere. At tt the arrival bench's LSB read 41.611, 41.732 and 41.763 ps at maximum steps of 20, 10 and 5 ps. The differences fall fourfold as the step halves, so 5 ps is about 0.03% short of the converged value, against 0.1% at 10 ps, which would take the whole fit budget.
+
+## Cost
+
+| Figure | Value | Source |
+|---|---|---|
+| loading one session (parse, expansion), CPU | 56 to 101 s | trim_probe at tt, two sessions at once |
+| one conversion, channel 0's low level | 758 to 761 CPU s, 3,640 to 3,710 accepted points | trim_probe at tt, conversions 1 and 2 |
+| reset between conversions | about 56 s of expansion and parsing | session log of trim_probe at tt |
+| memory | 4.0 GB a session | trim_probe at tt |
+| conversions, first trim from design-time words | 79 (typical case), 95 to 101 (start at an end of the span) | stand-in, two sessions |
+| conversions, re-trim from its own words and levels | 35 | stand-in, two sessions |
+
+See doc/notes/trim-conversions.md for the conversion count against its aim of 40.
