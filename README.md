@@ -76,6 +76,7 @@ The machine must carry ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Ic
 | `make netlist` | xschem netlists of the leaf cells into `build/xschem/` |
 | `make cosim` | the Verilator library of the logic for d_cosim, in `build/cosim/` |
 | `make spread` | untrimmed D against VCTRL at the three corners (design time, not part of CI) |
+| `make trim CORNER=tt` | production trim of one corner on the whole macro, writing `trim/tt.words` (not part of CI; see `doc/trim.md`) |
 
 ## CPU time
 
@@ -107,7 +108,7 @@ A whole-macro run held about 8.4 GB while ngspice copied every size bin of the k
 | spice | tile, interpolator, selector, clock, trim_dac, aldvern_core, and the logic harness for d_cosim |
 | rtl | aldvern_ctrl and its d_cosim wrapper |
 | benches | ngspice decks, their runner and the measurement procedures |
-| trim | design-time trim words of each corner |
+| trim | trim procedure and the words of each corner |
 | signoff | configuration, locked limits and the pending list |
 | tests | Tcl tests, the logic bench and the planted faults |
 | doc | design review and design notes |

@@ -12,7 +12,7 @@ and two levels N apart lie N * D_k apart in START. The procedure uses only level
 
 ## Procedure
 
-1. Locate the low level of channel 0 to 1 ps or better: one conversion at -120 ps gives the count c, so level c + 1 lies within 160 ps before it, and conversions then halve (or, with two sessions, third) the bracket.
+1. Locate the low level of channel 0 to 1 ps or better: one conversion at -120 ps gives the count c, so level c + 1 lies within 160 ps before it, and each round of conversions then splits the bracket in two, or in three with two sessions.
 2. Search the word of channel 0. Each test is one conversion at the offset where the high level would lie if D were the target less half a DAC step, a(low) - N * D; a count below the high level means D exceeds that, so the binary search finds the smallest such word, which lies within half a step of the target. The search gallops out from the starting word, and a count far from its level moves the first guess to the word that the taps predict.
 3. Locate the low level again at the new word, within the shift that the taps predict (channel 0's word also moves Omega by twice its change of D, through the CLKD path), and search again from there. This repeats until the word holds.
 4. Locate the high level at the final word within the bracket that the last test leaves, and fit the channel's increment through the two levels.
