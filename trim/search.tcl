@@ -28,7 +28,8 @@ proc trim::note {text} {
     if {[info exists ::trim::echo] && $::trim::echo} {puts $text; flush stdout}
 }
 
-# one batch of conversions, each {channel words start_ps}
+# one batch of conversions, each {channel words start_ps level}, where the level is
+# the count that the conversion decides on and sets how long its lines are timed
 proc trim::convert {requests} {
     variable state
     set count [llength $requests]
@@ -52,11 +53,15 @@ proc trim::convert {requests} {
 # tasks are coroutines that yield lists of requests and resume with their codes
 proc trim::run_tasks {tasks} {
     set pending {}
-    foreach task $tasks {
-        set requests [{*}$task]
-        dict set pending [lindex $task 0] $requests
-    }
     set results {}
+    foreach task $tasks {
+        set requests [$task]
+        if {[info commands $task] eq ""} {
+            dict set results $task $requests
+        } else {
+            dict set pending $task $requests
+        }
+    }
     while {[dict size $pending] > 0} {
         set batch {}
         set owners {}
@@ -83,11 +88,6 @@ proc trim::run_tasks {tasks} {
         set pending $next
     }
     return $results
-}
-
-proc trim::start_task {name body args} {
-    coroutine $name {*}$body {*}$args
-    return $name
 }
 
 # counts of the requests through the task's coroutine
