@@ -20,8 +20,9 @@ proc require_env {name} {
 set edge_ns 13.025
 set end_ns 30.0
 set read_after_ns 0.5
-# fast lines start about 1.5 ns after the edge and pass a stage in at most 85 ps
-set launch_ns 1.5
+# FIRED_S rose 1.36 ns after the edge at tt, and the fast lines start a little later
+# and pass a stage in 52 to 76 ps over the corners
+set launch_ns 2.0
 set stage_ns 0.085
 
 set jobs 2

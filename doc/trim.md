@@ -44,7 +44,7 @@ The words file keeps the format that benches/measure.tcl reads (`trimK WORD` lin
 
 The trim bench is a command bench that no row reads, so `signoff run` never runs it. It runs two ngspice sessions (`-jobs`), each with one thread, in the run folder of signoff, and prints each conversion with its count, FIRED_S and VALID times, accepted time points and CPU seconds. A trim from words whose levels the file carries stops after 40 conversions; one from design-time words, after 100 (`-limit` sets another).
 
-Each conversion is a transient of its own in one session: the words, START and MODE are set with `alterparam`, and `reset` re-evaluates them, which keeps the session's parse and its mismatch draw (doc/notes/cosim-reset.md). Reset ends at 2.05 ns, the CLK edge at 5 ns arms the logic, the edge at 13.025 ns selects START, and VALID rises at about 29.14 ns, 16 ns later. The maximum step is 5 ps from 0.1 ns before START until the fast lines have passed four stages beyond the level read, and 1 ns elsewhere. At tt the arrival bench's LSB read 41.611, 41.732 and 41.763 ps at maximum steps of 20, 10 and 5 ps. The differences fall fourfold as the step halves, so 5 ps is about 0.03% short of the converged value, against 0.1% at 10 ps, which would take the whole fit budget.
+Each conversion is a transient of its own in one session: the words, START and MODE are set with `alterparam`, and `reset` re-evaluates them, which keeps the session's parse and its mismatch draw (doc/notes/cosim-reset.md). Reset ends at 2.05 ns, the CLK edge at 5 ns arms the logic, the edge at 13.025 ns selects START, and VALID rises at about 29.14 ns, 16 ns later. The maximum step is 5 ps from 0.1 ns before START until 2 ns after the selecting edge plus 85 ps for each stage up to four beyond the level read, which leaves the fast lines that much margin (FIRED_S rose 1.36 ns after the edge at tt, and a fixed stage takes 52 to 76 ps over the corners), and 1 ns elsewhere. At tt the arrival bench's LSB read 41.611, 41.732 and 41.763 ps at maximum steps of 20, 10 and 5 ps. The differences fall fourfold as the step halves, so 5 ps is about 0.03% short of the converged value, against 0.1% at 10 ps, which would take the whole fit budget.
 
 ## Cost
 
