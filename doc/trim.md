@@ -8,7 +8,7 @@ A START offset s is counted in ps from the CLK edge that selects the event, so s
 
     a(k, c) = (Omega - phi) - (c + k/3) * D_k
 
-and two levels N apart lie N * D_k apart in START. The procedure uses only levels whose offsets lie between -3880 and -120 ps, so that each stays at least 3 LSB inside the window, for the D at hand, while the words move. The low level of a channel is the latest level at or before -120 ps, and the high level is the earliest that a START offset inside the window can reach, about 30 levels further on.
+and two levels N apart lie N * D_k apart in START. The procedure uses only levels whose offsets lie between -3880 and -120 ps, so that each stays at least 3 LSB inside the window, for the D at hand, while the words move. The low level of a channel is the latest level at or before -120 ps, and the high level is the last whose predicted offset lies at or after -3880 ps, about 30 levels further on.
 
 ## Procedure
 
@@ -16,7 +16,7 @@ and two levels N apart lie N * D_k apart in START. The procedure uses only level
 2. Search the word of channel 0. Each test is one conversion at the offset where the high level would lie if D were the target less half a DAC step, a(low) - N * D; a count below the high level means D exceeds that, so the binary search finds the smallest such word, which lies within half a step of the target. The search gallops out from the starting word, and a count far from its level moves the first guess to the word that the taps predict.
 3. Locate the low level again at the new word, within the shift that the taps predict (channel 0's word also moves Omega by twice its change of D, through the CLKD path), and search again from there. This repeats until the word holds.
 4. Locate the high level at the final word within the bracket that the last test leaves, and fit the channel's increment through the two levels.
-5. Channels 1 and 2 follow side by side at channel 0's final word, starting from channel 0's low level moved by their launch offsets, and go through steps 2 to 4. Their words move neither Omega nor channel 0.
+5. Channels 1 and 2 follow side by side at channel 0's final word, and go through steps 2 to 4, with channel 0's low level moved by their launch offsets (within 12 ps) taken as located for their first search. Their words move neither Omega nor channel 0.
 
 Each word test compensates the located level for the shift that the taps predict between the words where it was read and the words under test, taking D at the tested word as the target, since that is where the answer matters. The taps' model is the design of res_string: fine steps of 0.27% of D from word 27 to word 105, growing 10.4% a word outside. A word at an end of the span is kept only if it lies within a step of the target; otherwise the trim fails.
 
