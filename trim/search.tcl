@@ -17,9 +17,9 @@ namespace eval trim {
     variable state
 }
 
-proc trim::reset {macro {limit 40} {jobs 1}} {
+proc trim::reset {macro {limit 40} {jobs 1} {codes ""}} {
     variable state
-    set state [dict create macro $macro limit $limit jobs $jobs conversions 0 records {} log {}]
+    set state [dict create macro $macro limit $limit jobs $jobs conversions 0 records {} log {} codes $codes]
 }
 
 proc trim::note {text} {
@@ -47,6 +47,9 @@ proc trim::convert {requests} {
         dict lappend state records [list $channel {*}$words [format %.3f $start] $code]
     }
     dict incr state conversions $count
+    if {[dict get $state codes] ne ""} {
+        write_codes [dict get $state codes] [dict get $state records] "conversions so far"
+    }
     return $codes
 }
 

@@ -29,12 +29,20 @@ set jobs 2
 set limit ""
 set probe 0
 set words_folder [file join $root trim]
-foreach {key value} $argv {
+set low ""
+set tested ""
+# TRIM_OPTIONS adds options to a run through signoff, whose bench command is fixed
+set options $argv
+if {[info exists env(TRIM_OPTIONS)]} {lappend options {*}$env(TRIM_OPTIONS)}
+foreach {key value} $options {
     switch -- $key {
         -jobs {set jobs $value}
         -limit {set limit $value}
         -probe {set probe $value}
         -words {set words_folder [file normalize $value]}
+        -low {set low $value}
+        -tested {set tested $value}
+        -resolution {set trim::resolution_ps $value}
         default {fail "unknown option $key"}
     }
 }
@@ -262,25 +270,46 @@ foreach index [dict keys $sessions] lines $loaded {
 set known [trim::known_levels $words_file $start_words]
 if {$limit eq ""} {set limit [expr {[dict size $known] == 3 ? 40 : 100}]}
 set trim::echo 1
-trim::reset spice_convert $limit $jobs
-set started [clock seconds]
 set codes_file [file join $folder $corner.codes]
+trim::reset spice_convert $limit $jobs $codes_file
+set started [clock seconds]
+
+# Probe 1 locates channel 0's low level, unless -low gives it as {level offset}, and
+# makes one word test at the starting words. Probe 2 then locates the level right of
+# the test's START offset, for the increment at those words; -tested gives an earlier
+# test as {start count}.
 if {$probe} {
-    coroutine ::trim::probe apply {{words jobs} {
+    coroutine ::trim::probe apply {{words jobs low tested probe} {
         yield [info coroutine]
-        set located [trim::locate_first 0 $words $jobs]
-        set increment [expr {$trim::target_ps * (1.0 - $trim::step_share / 2.0)}]
-        set longer [trim::word_test 0 $words $located $increment]
-        return [list $located $longer]
-    }} $start_words $jobs
+        if {$low eq ""} {
+            set located [trim::locate_first 0 $words $jobs]
+        } else {
+            set located [list {*}$low {*}[lrange $low 1 1] [lrange $low 1 1] $words]
+        }
+        trim::note [format "channel 0: level %d at %.3f ps (%.3f to %.3f ps)" {*}[lrange $located 0 3]]
+        lassign $located level offset
+        if {$tested eq ""} {
+            set increment [expr {$trim::target_ps * (1.0 - $trim::step_share / 2.0)}]
+            lassign [trim::word_test 0 $words $located $increment] longer
+            lassign [lrange [lindex [dict get $trim::state records] end] 4 5] start code
+            trim::note "channel 0 at words $words: D [expr {$longer ? "above" : "at or below"}] [format %.2f $increment] ps"
+        } else {
+            lassign $tested start code
+        }
+        if {$probe < 2} {return $located}
+        set estimate [expr {($offset - $start) / ($code - $level + 0.5)}]
+        set high [trim::bracket 0 $words $code $start [expr {$start + 1.1 * $estimate}] $jobs 1 0]
+        trim::note [format "channel 0: level %d at %.3f ps (%.3f to %.3f ps)" {*}[lrange $high 0 3]]
+        set increment [expr {($offset - [lindex $high 1]) / ($code - $level)}]
+        set spread [expr {([lindex $high 3] - [lindex $high 2] + [lindex $located 3] - [lindex $located 2]) / 2.0 / ($code - $level)}]
+        trim::note [format "channel 0 at words %s: increment %.3f +- %.3f ps, period %.2f LSB" $words $increment $spread [trim::period_lsb $increment]]
+        return $located
+    }} $start_words $jobs $low $tested $probe
     if {[catch {trim::run_tasks ::trim::probe} result]} {
         trim::write_codes $codes_file [dict get $trim::state records] "probe of make trim at $corner, stopped: $result"
         fail $result
     }
-    lassign [dict get $result ::trim::probe] located longer
     trim::write_codes $codes_file [dict get $trim::state records] "probe of make trim at $corner"
-    puts "channel 0: level [lindex $located 0] at [format %.3f [lindex $located 1]] ps, bracket [format %.3f [lindex $located 2]] to [format %.3f [lindex $located 3]] ps"
-    puts "channel 0 at word [lindex $start_words 0]: D [expr {$longer ? "above" : "at or below"}] the compared increment"
 } else {
     if {[catch {trim::search_all $start_words $known} result]} {
         trim::write_codes $codes_file [dict get $trim::state records] "make trim at $corner, stopped: $result"
