@@ -97,6 +97,7 @@ The machine must carry ngspice 45 with XSPICE and d_cosim, xschem, Magic, Verila
 | `make tile-layout` | draws the tile with Magic into `build/layout/tile.gds` |
 | `make tile-signoff` | DRC, LVS, extraction, rows and planted fault of the drawn tile (`signoff/tile.toml`), about 5 min on 2 cores |
 | `make tile-picture` | redraws `doc/tile.png` from the layout with KLayout's Python module (`$PYTHON_EXE`) |
+| `make trim CORNER=tt` | production trim of one corner on the whole macro, writing `trim/tt.words` (not part of CI; see `doc/trim.md`) |
 
 ## CPU time
 
@@ -130,7 +131,7 @@ A whole-macro run held about 8.4 GB while ngspice copied every size bin of the k
 | spice | tile, interpolator, selector, clock, trim_dac, aldvern_core, and the logic harness for d_cosim |
 | rtl | aldvern_ctrl and its d_cosim wrapper |
 | benches | ngspice decks, their runner and the measurement procedures |
-| trim | design-time trim words of each corner |
+| trim | trim procedure and the words of each corner |
 | signoff | configuration, locked limits and the pending list |
 | layout | Magic Tcl script of the tile, and its picture script |
 | tests | Tcl tests, the logic bench and the planted faults |
