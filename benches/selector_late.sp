@@ -46,6 +46,14 @@ let event[3] = 50e-12
 let event[4] = 50e-12
 let event[5] = 1e-9
 let event[6] = 100e-9
+let fired_clean = 0
+let fast_clean = 0
+let ff1_resolve = 0
+let ff1_margin = 0
+let edge_delay = 0
+let late_fired = 0
+let fired_move = 0
+let fast_move = 0
 let step = 0
 
 * search on the event time, fired within the first period or not
@@ -75,8 +83,10 @@ echo "balance window $&window s"
 let event[2] = catch - 50e-12
 alter @vevent[pulse] = event
 tran 2p 6.4n 0 20p
-meas tran fired_clean when v(fired)=$&half rise=1
-meas tran fast_clean when v(xfront.fast_y)=$&half rise=1
+meas tran fired_0 when v(fired)=$&half rise=1
+meas tran fast_0 when v(xfront.fast_y)=$&half rise=1
+let fired_clean = fired_0
+let fast_clean = fast_0
 destroy
 
 * last event caught in the first period

@@ -78,3 +78,14 @@ With no capacitor to a rail, VCTRLP follows vss rather than vdd above the mirror
 ## With the keepers in the controlled cell
 
 The controlled cell then got cross-coupled keepers, and its starving devices grew from 2 um and 4 um to 5 um and 10 um, with keeper starving devices of 0.84 um and 1.68 um beside them (controlled-cell-keepers.md), so each stage holds about 2.9 times the gate area on VCTRL and VCTRLP. The still gates of dac.sp and dac_kickback.sp were sized to match. With the 32 coupling sites above, signoff sim runs of dac_kickback read 0.088 LSB at tt, 0.092 LSB at ss_1v71_m20 and 0.124 LSB at ff_1v89_85, so 0.05 LSB is missed again at every corner. The dac bench's span, step and string current still meet their goals (span 37.2 / 31.7, 27.0 / 47.3 and 40.5 / 29.3 %, step 0.26, 0.28 and 0.25 %). More coupling sites were not simulated: 34 sites gained only 0.001 LSB over 32 at ff_1v89_85 with the old cell, so the remainder may not fall as the capacitance grows.
+
+## With the decoupling on the rails
+
+The supply step (supply-step.md) needs VCTRLP held to vdd and VCTRL to vss, so the coupling sites became 32 sites from VCTRL to vss (plate and standard nfet gate) and 32 from VCTRLP to vdd (standard pfet gate, plates split between vdd and vss) in each channel: 64 sites instead of 32. A line's two charges no longer cancel, and kickback_lsb, from signoff sim runs of dac_kickback, rose again:
+
+| Decoupling of each channel | tt | ss_1v71_m20 | ff_1v89_85 |
+|---|---|---|---|
+| 32 sites across (the design before) | 0.088 | 0.092 | 0.124 |
+| 32 sites to vss and 32 to vdd (the design now) | 0.134 | see the README | 0.175 |
+
+Where the VCTRLP plates go makes no difference here, since vdd and vss are both still in this bench: 16 and 22 plates to vss read the same 0.1745 LSB at ff_1v89_85, with VCTRL kicked by 0.25 mV and VCTRLP by 0.61 mV. From the sensitivities above, 0.05 LSB on the rails alone would take about three and a half times this capacitance, about 220 sites per channel, which no floorplan of the macro carries. A smaller charge, from smaller starving devices, would cost stage sigma (stage-sigma-budget.md), which is over its budget as it is. The kickback row is therefore missed at every corner.
