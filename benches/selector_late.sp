@@ -62,7 +62,7 @@ let step = 0
 while step < 50
   let event[2] = (catch + miss)/2
   alter @vevent[pulse] = event
-  tran 2p 3.6n 0 20p
+  tran 2p 4.2n 0 20p
   let fired_end = v(fired)[length(v(fired))-1]
   if fired_end > half
     let catch = event[2]
@@ -82,7 +82,7 @@ echo "balance window $&window s"
 * clean reference, the event 50 ps ahead of the balance point
 let event[2] = catch - 50e-12
 alter @vevent[pulse] = event
-tran 2p 6.4n 0 20p
+tran 2p 8.4n 0 20p
 meas tran fired_0 when v(fired)=$&half rise=1
 meas tran fast_0 when v(xfront.fast_y)=$&half rise=1
 let fired_clean = fired_0
@@ -92,7 +92,7 @@ destroy
 * last event caught in the first period
 let event[2] = catch
 alter @vevent[pulse] = event
-tran 2p 6.4n 0 20p
+tran 2p 8.4n 0 20p
 meas tran clk_1 when v(clk_s)=$&half rise=1 from=1.5n
 meas tran clkd_1 when v(clkd_s)=$&half rise=1 from=1.5n
 meas tran ff1_1 when v(xfront.xselect.ff1_q)=$&half rise=1
@@ -105,7 +105,7 @@ destroy
 * first event left to the next period, where the first flip-flop settles after the second sampled it
 let event[2] = miss
 alter @vevent[pulse] = event
-tran 2p 6.4n 0 20p
+tran 2p 8.4n 0 20p
 meas tran clk_2 when v(clk_s)=$&half rise=2 from=1.5n
 meas tran fired_2 when v(fired)=$&half rise=1
 meas tran fast_2 when v(xfront.fast_y)=$&half rise=1

@@ -11,3 +11,13 @@ With keepers in ctrl_cell (at first with 2.52 um pfet switches and 5.1 um starvi
 | ff_1v89_85 | 0.98 LSB | 1.96 LSB | 0.78 LSB |
 
 Before the sdff fix the same cells read 1.09 and 2.05, 1.21 and 2.24, and 0.97 and 1.91 LSB, with fine INL of 0.86, 0.83 and 0.85 LSB, in signoff sim runs.
+
+The launch offsets are now the project's launch_offset1 and launch_offset2 rows, each within 0.1 LSB of 1 and 2 LSB at every corner, the share of the fine INL budget that they are given. The arrival bench on the circuit of commit 3c569da, at the words in `trim/` (whose period is 95.3 to 96.6 LSB, trim-span-slow-corner.md), read:
+
+| Corner | Offset of channel 1 | Offset of channel 2 | Fine INL |
+|---|---|---|---|
+| tt | 0.969 LSB | 2.059 LSB | 0.068 LSB |
+| ss_1v71_m20 | 0.956 LSB | 2.118 LSB | 0.129 LSB |
+| ff_1v89_85 | 0.967 LSB | 1.925 LSB | 0.097 LSB |
+
+Channel 2's offset is launch2's excess alone, and it spans 0.19 LSB over the corners, so the 0.2 LSB that the row allows leaves no room for a centring error: it misses by 0.018 LSB at ss_1v71_m20. Channel 1's offset, the difference of the two launch cells, stays within 0.015 LSB over the corners. Shortening launch2 by about 0.02 LSB would centre channel 2 (2.10 and 1.905 LSB at the extremes), with launch1 shortened by about 0.05 LSB to keep channel 1 near 1 LSB. That was not run, since the words must first be chosen again at every corner and the offsets are in the LSB of those words.
