@@ -46,6 +46,14 @@ let event[3] = 50e-12
 let event[4] = 50e-12
 let event[5] = 1e-9
 let event[6] = 100e-9
+let fired_clean = 0
+let fast_clean = 0
+let ff1_resolve = 0
+let ff1_margin = 0
+let edge_delay = 0
+let late_fired = 0
+let fired_move = 0
+let fast_move = 0
 let step = 0
 
 * search on the event time, fired within the first period or not
@@ -54,7 +62,7 @@ let step = 0
 while step < 50
   let event[2] = (catch + miss)/2
   alter @vevent[pulse] = event
-  tran 2p 3.6n 0 20p
+  tran 2p 4.2n 0 20p
   let fired_end = v(fired)[length(v(fired))-1]
   if fired_end > half
     let catch = event[2]
@@ -74,15 +82,17 @@ echo "balance window $&window s"
 * clean reference, the event 50 ps ahead of the balance point
 let event[2] = catch - 50e-12
 alter @vevent[pulse] = event
-tran 2p 6.4n 0 20p
-meas tran fired_clean when v(fired)=$&half rise=1
-meas tran fast_clean when v(xfront.fast_y)=$&half rise=1
+tran 2p 8.4n 0 20p
+meas tran fired_0 when v(fired)=$&half rise=1
+meas tran fast_0 when v(xfront.fast_y)=$&half rise=1
+let fired_clean = fired_0
+let fast_clean = fast_0
 destroy
 
 * last event caught in the first period
 let event[2] = catch
 alter @vevent[pulse] = event
-tran 2p 6.4n 0 20p
+tran 2p 8.4n 0 20p
 meas tran clk_1 when v(clk_s)=$&half rise=1 from=1.5n
 meas tran clkd_1 when v(clkd_s)=$&half rise=1 from=1.5n
 meas tran ff1_1 when v(xfront.xselect.ff1_q)=$&half rise=1
@@ -95,7 +105,7 @@ destroy
 * first event left to the next period, where the first flip-flop settles after the second sampled it
 let event[2] = miss
 alter @vevent[pulse] = event
-tran 2p 6.4n 0 20p
+tran 2p 8.4n 0 20p
 meas tran clk_2 when v(clk_s)=$&half rise=2 from=1.5n
 meas tran fired_2 when v(fired)=$&half rise=1
 meas tran fast_2 when v(xfront.fast_y)=$&half rise=1
