@@ -34,7 +34,7 @@ N1 is the number of clock periods between the two selected edges, N2 the START i
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is extracted yet), with the design-time trim words in `trim/`. Rows of the specification are from one `.ci/run` on a clean clone of commit 6dfe0a6 (`signoff run` with -j 8, 64 minutes wall and 450 CPU minutes, ending in SIGNOFF OPEN with both planted faults caught); later commits change documents, the pending list and the swap sizing of `.ci/run` only; goals are from `signoff sim` runs of each bench at each corner on the same cells, because signoff runs no bench that only goals read (`make goal-benches` repeats them). The full table of a sign-off run is in `build/signoff/aldvern/` after `make test`.
+Every figure below is from the schematic netlists (no layout is extracted yet), with the design-time trim words in `trim/`. Rows of the specification are from one `.ci/run` on a clean clone of commit 6dfe0a6 (`signoff run` with -j 8, 64 minutes wall and 450 CPU minutes, ending in SIGNOFF OPEN with both planted faults caught); later commits change documents, the pending list and the swap sizing of `.ci/run` only. The full table of a sign-off run is in `build/signoff/aldvern/` after `make test`.
 
 | Figure | Limit | tt | ss_1v71_m20 | ff_1v89_85 | Bench |
 |---|---|---|---|---|---|
@@ -51,19 +51,37 @@ Every figure below is from the schematic netlists (no layout is extracted yet), 
 | mismatch.stage_diff_ps (sigma of 30 samples), ps | at most 3.0 | 2.68 | | | mismatch |
 | jitter.rms_ps (an estimate from .noise), ps | at most 6 | 2.24 | | | jitter |
 | drift.lsb_drift_pct at 0 and 70 C with the 27 C words (stretch), % | at most 8 | 5.7, 8.7 (missed at 70 C) | | | drift |
-| selector.omega_lsb (goal), LSB | 5 to 8 | 7.54 | 7.97 | 7.43 | selector |
-| selector_tau.ff1_tau_ps (goal), ps | at most 30 | | 21.9 | | selector_tau |
-| selector_idle false FIRED after 10 us / FIRED after the START (goal) | 0 / 1 | | | 0 / 1 | selector_idle |
-| selector_late late_ok (goal) | 1 | 1 | 1 | 1 | selector_late |
-| dac.step_pct at the trimmed code (goal), % | at most 0.35 | 0.26 | 0.28 | 0.25 | dac |
-| dac.span_low_pct, dac.span_high_pct (goal), % | at least 25 | 37.2, 31.7 | 27.0, 47.3 | 40.5, 29.3 | dac |
-| dac_kickback.kickback_lsb over a whole line (goal), LSB | at most 0.05 | 0.088, missed | 0.092, missed | 0.124, missed | dac_kickback |
 
-The whole-macro error misses 2 LSB at one of its nine points, 2.5 ns at ss_1v71_m20. The kickback goal was met at every corner (0.028 to 0.036 LSB) with the first controlled cell and coupling-only decoupling, and is missed again since the controlled cell's starving devices grew 2.5 times to carry its keepers. Rows that are not met, and parts of the specification that are not built, are listed with their figures and reasons in `signoff/pending`, which CI prints.
+The whole-macro error misses 2 LSB at one of its nine points, 2.5 ns at ss_1v71_m20.
+
+The project's own rows (edge selection, trim DAC, launch offsets, stage sigma budget and supply step) are held at every corner by the same `signoff run`. The figures below are from `signoff sim` runs of each bench on the circuit of commit d210e1a, with the trim DAC's decoupling on the rails, at the words in `trim/`, which give a period of 95.3 to 96.7 LSB on these cells and must be chosen again (`doc/notes/trim-span-slow-corner.md`). The stage sigma rows run at tt alone, over the 30 fixed-seed samples.
+
+| Row | Figure | Limit | tt | ss_1v71_m20 | ff_1v89_85 |
+|---|---|---|---|---|---|
+| omega | arrival.omega_phi_lsb (Omega - phi), LSB | 5 to 8 | 7.03 | 6.71 (a) | 7.09 |
+| clkd_skew | arrival.clkd_skew_ps, ps | at most 4 | 0.057 | 0.053 (a) | 0.074 |
+| fast_pair_skew | arrival.fast_pair_skew_ps, ps | at most 3 | 0.88 | 0.29 (a) | 0.79 |
+| slow_pair_skew | arrival.slow_pair_skew_ps, ps | at most 3 | 1.82 | 0.05 (a) | 2.54 |
+| ff1_tau | selector_tau.ff1_tau_ps, ps | at most 30 | 16.7 | 21.9 | 12.6 |
+| idle_false_fired, idle_fired_after | selector_idle.false_fired, fired_after | 0, at least 1 | 0, 1 | 0, 1 | 0, 1 |
+| late_decision | selector_late.late_ok | at least 1 | 1 | 1 | 1 |
+| dac_span_low, dac_span_high | dac.span_low_pct, span_high_pct, % | at least 25 | 33.0, 36.3 | 21.9 (missed), 52.8 | 37.1, 33.0 |
+| dac_step | dac.step_pct, % | at most 0.35 | 0.26 | 0.54 (missed) | 0.27 |
+| dac_string_current | dac.string_ua, uA | at most 50 | 4.90 | 3.97 | 6.07 |
+| dac_tap_error | dac.tap_error_mv, mV | at most 0.1 | 0.0012 | 0.0053 | 0.0007 |
+| kickback | dac_kickback.kickback_lsb, LSB | at most 0.05 | 0.134 (missed) | 0.156 (missed) | 0.175 (missed) |
+| launch_offset1 | arrival.launch_offset1_lsb, LSB | 0.9 to 1.1 | 0.989 | 0.956 (a) | 0.985 |
+| launch_offset2 | arrival.launch_offset2_lsb, LSB | 1.9 to 2.1 | 2.081 | 2.118 (a, missed) | 1.942 |
+| stage_sigma_budget0, 1, 2 | mismatch.stage_diff_ps, stage_diff1_ps, stage_diff2_ps (sigma of 30 samples), ps | at most 2.42 | 3.34, 3.03, 3.03 (missed; the locked 3.0 ps row on channel 0 too) | tt only | tt only |
+| supply_step | supply_step.threshold_move_lsb, LSB | at most 0.1 | 0.093 | 0.44 (b, missed) | 0.43 (b, missed) |
+
+(a) From the circuit of commit 3c569da, whose decoupling was still across VCTRL and VCTRLP; at tt that circuit read 7.04, 0.059, 0.94, 1.82, 0.969 and 2.059 in the same rows. (b) From a copy of the worktree with the devices of commit d210e1a. The planted fault replica_left_out moves Omega - phi from 7.03 to 11.65 LSB at tt, so the omega row catches it there (the other corners were not run). The notes in `doc/notes/` give the causes of the misses: the trim span and step at ss_1v71_m20 (`trim-span-slow-corner.md`), kickback and supply step, which pull the decoupling in opposite directions (`kickback-wave.md`, `supply-step.md`), the stage sigma (`stage-sigma-budget.md`) and the launch offsets (`launch-offsets.md`).
+
+Rows that are not met, and parts of the specification that are not built, are listed with their figures and reasons in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine (`signoff help`). `signoff run signoff/aldvern.toml` runs every bench at the corners tt, ss_1v71_m20 and ff_1v89_85, holds each figure to the specification's limits in `signoff/aldvern.limits.toml` (an exact copy of the locked file) and to the project's goals, and plants the project's faults. Only SIGNOFF PASS, its last line, is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command of this machine (`signoff help`). `signoff run signoff/aldvern.toml` runs every bench at the corners tt, ss_1v71_m20 and ff_1v89_85, holds each figure to the specification's limits in `signoff/aldvern.limits.toml` (an exact copy of the locked file) and to the project's own rows, and plants the project's faults. Only SIGNOFF PASS, its last line, is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Set-up and use
 
@@ -86,15 +104,18 @@ Time of one run on one core, from the `.ci/run` run above, in which eight runs s
 | convert (whole macro) at 2.5, 40 and 110 ns | 9 | 19 to 20, 30 to 31 and 35 to 42 min | 54, 91 and 161 ns of simulated time |
 | function (whole macro) at 99.893 and 109.915 ns | 4 | 29 to 35 min | |
 | power (whole macro, 223 ns) | 1 | 41 min | |
-| arrival | 3 | 1.7 to 1.9 min | |
+| arrival | 3 | 5.3 to 6.4 min | the selector deck's search (about 4 min) runs first; design runs |
 | drift | 2 | 2.8 to 3.1 min | two arrival decks each |
 | jitter | 1 | 2.2 min | |
-| mismatch | 30 samples | 3 to 6 s a sample | |
+| mismatch | 30 samples | about 18 s a sample | through the interpolator's front end since commit 3c569da; design runs |
 | logic_bench | 1 | 22 s | Verilator build and run |
 | logic_reset | 1 | under 1 s | |
 | faults (arrival at three corners on the patched copy, logic bench) | 2 | 86 s in all | |
-| selector, selector_tau, selector_idle, selector_late | not run by signoff | 42 to 63 s, 54 s, 14 s, 94 to 103 s | design runs beside other runs, each corner |
-| dac, dac_kickback | not run by signoff | 4 min, 10 to 11 min | design runs beside other runs, each corner |
+| fault replica_left_out (arrival at three corners on the patched copy) | 3 runs | 5.3 min at tt | design run |
+| selector_tau, selector_idle | 3 each | 52 to 61 s, 10 to 14 s | design runs beside one other run, each corner |
+| selector_late | 3 | 10.5 to 11.6 min | design runs beside one other run, each corner |
+| dac, dac_kickback | 3 each | 3.5 to 4.7 min, 8.9 to 10.1 min | design runs beside one other run, each corner |
+| supply_step | 3 | 3.5 to 5.5 min | two flights of one interpolator; design runs |
 | spread (make spread) | no | about 2.7 min a corner | design runs beside other runs |
 
 A whole-macro run held about 8.4 GB while ngspice copied every size bin of the kit's MOSFET models into every device. The command benches now cut the model file to the bins that their devices select (`benches/kit_bins.tcl`, `doc/notes/whole-macro-memory.md`), and a run holds 2.7 to 3.5 GB, so eight run side by side on the 24 GB machine with a few GB of swap. The 110 ns whole-macro run at ss_1v71_m20 was timed first, before the whole-macro rows went back into CI: 31 minutes (1840 CPU seconds) beside two other whole-macro runs and a few short benches, on the cells before the controlled cell got its keepers.

@@ -87,5 +87,6 @@ The supply step (supply-step.md) needs VCTRLP held to vdd and VCTRL to vss, so t
 |---|---|---|---|
 | 32 sites across (the design before) | 0.088 | 0.092 | 0.124 |
 | 32 sites to vss and 32 to vdd (the design now, commit d210e1a) | 0.134 | 0.156 | 0.175 |
+| 48 sites to vss and 48 to vdd, in a copy of the worktree | | | 0.123 |
 
-Where the VCTRLP plates go makes no difference here, since vdd and vss are both still in this bench: 16 and 22 plates to vss read the same 0.1745 LSB at ff_1v89_85, with VCTRL kicked by 0.25 mV and VCTRLP by 0.61 mV. From the sensitivities above, 0.05 LSB on the rails alone would take about three and a half times this capacitance, about 220 sites per channel, which no floorplan of the macro carries. A smaller charge, from smaller starving devices, would cost stage sigma (stage-sigma-budget.md), which is over its budget as it is. The kickback row is therefore missed at every corner.
+Where the VCTRLP plates go makes no difference here, since vdd and vss are both still in this bench: 16 and 22 plates to vss read the same 0.1745 LSB at ff_1v89_85, with VCTRL kicked by 0.25 mV and VCTRLP by 0.61 mV. Half as much capacitance again took the figure at ff_1v89_85 down by the same share, so 0.05 LSB on the rails alone would take about three and a half times the capacitance of the present design, about 220 sites per channel, which no floorplan of the macro carries. A smaller charge, from smaller starving devices, would cost stage sigma (stage-sigma-budget.md), which is over its budget as it is. The kickback row is therefore missed at every corner.
