@@ -54,7 +54,7 @@ Every figure below is from the schematic netlists (no layout is extracted yet), 
 
 The whole-macro error misses 2 LSB at one of its nine points, 2.5 ns at ss_1v71_m20.
 
-The project's own rows (edge selection, trim DAC, launch offsets, stage sigma budget and supply step) are held at every corner by the same `signoff run`. The figures below are from `signoff sim` runs of each bench on the circuit of commit d210e1a, with the trim DAC's decoupling on the rails, at the words in `trim/`, which give a period of 95.3 to 96.7 LSB on these cells and must be chosen again (`doc/notes/trim-span-slow-corner.md`). The stage sigma rows run at tt alone, over the 30 fixed-seed samples.
+The project's own rows (edge selection, trim DAC, launch offsets, stage sigma budget and supply step) are held at every corner by the same `signoff run`. The figures below are from `signoff sim` runs of each bench on the circuit of commit d210e1a, with the trim DAC's decoupling on the rails, at the words 77, 33 and 89 (tt, ss_1v71_m20, ff_1v89_85) of the first keepered cell, which give a period of 95.3 to 96.7 LSB on these cells (`doc/notes/trim-span-slow-corner.md`). Words chosen again for these cells move every figure that depends on D. The stage sigma rows run at tt alone, over the 30 fixed-seed samples.
 
 | Row | Figure | Limit | tt | ss_1v71_m20 | ff_1v89_85 |
 |---|---|---|---|---|---|

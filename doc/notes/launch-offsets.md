@@ -12,7 +12,7 @@ With keepers in ctrl_cell (at first with 2.52 um pfet switches and 5.1 um starvi
 
 Before the sdff fix the same cells read 1.09 and 2.05, 1.21 and 2.24, and 0.97 and 1.91 LSB, with fine INL of 0.86, 0.83 and 0.85 LSB, in signoff sim runs.
 
-The launch offsets are now the project's launch_offset1 and launch_offset2 rows, each within 0.1 LSB of 1 and 2 LSB at every corner, the share of the fine INL budget that they are given. The arrival bench on the circuit of commit 3c569da, at the words in `trim/` (whose period is 95.3 to 96.6 LSB, trim-span-slow-corner.md), read:
+The launch offsets are now the project's launch_offset1 and launch_offset2 rows, each within 0.1 LSB of 1 and 2 LSB at every corner, the share of the fine INL budget that they are given. The arrival bench on the circuit of commit 3c569da, at the words 77, 33 and 89 (whose period is 95.3 to 96.7 LSB, trim-span-slow-corner.md), read:
 
 | Corner | Offset of channel 1 | Offset of channel 2 | Fine INL |
 |---|---|---|---|

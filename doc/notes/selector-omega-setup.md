@@ -8,4 +8,4 @@ The bench now sets VCTRL for D = 120 ps in a short line of its own, and the cloc
 
 D must be taken over two stages. The first controlled cell had no keepers, so the two wires of a pair formed two chains that alternate edges, and the time from stage 2 to stage 3 compared the two chains instead of giving one stage delay. Measured that way, the first calibration settled on the wrong VCTRL at ss_1v71_m20. The keepers now leave only a few picoseconds of that alternation, and the two-stage measure was kept.
 
-With the front end rebuilt (first-stage-drive.md), Omega is measured in the arrival bench, against the intercept phi of that bench's own thresholds and in its own fitted LSB (selector-bench-bias.md). At the present trim words its runs read Omega - phi of 7.04 LSB at tt, 6.71 LSB at ss_1v71_m20 and 7.11 LSB at ff_1v89_85 (Omega 9.78, 9.50 and 9.86 LSB, phi 2.74, 2.79 and 2.75 LSB, signoff sim runs of the circuit of commit 3c569da, whose decoupling was still across the two voltages). These words give a period of 95.3 to 96.6 LSB, so the figures will move a little when the words are chosen again. Doubling both inverters of the clkd buffer made clkd 3.7 ps later at tt instead of earlier, since the first inverter then loads the fixed cell before it, so the buffer was left as it was: the window of 5 to 8 LSB holds at every corner with at least 0.89 LSB to spare, and the three corners lie within 0.4 LSB of each other, about 0.4 LSB above the window's centre.
+With the front end rebuilt (first-stage-drive.md), Omega is measured in the arrival bench, against the intercept phi of that bench's own thresholds and in its own fitted LSB (selector-bench-bias.md). At the words 77, 33 and 89 its runs read Omega - phi of 7.04 LSB at tt, 6.71 LSB at ss_1v71_m20 and 7.11 LSB at ff_1v89_85 (Omega 9.78, 9.50 and 9.86 LSB, phi 2.74, 2.79 and 2.75 LSB, signoff sim runs of the circuit of commit 3c569da, whose decoupling was still across the two voltages). These words give a period of 95.3 to 96.7 LSB, so the figures move a little with words chosen again. Doubling both inverters of the clkd buffer made clkd 3.7 ps later at tt instead of earlier, since the first inverter then loads the fixed cell before it, so the buffer was left as it was: the window of 5 to 8 LSB holds at every corner with at least 0.89 LSB to spare, and the three corners lie within 0.4 LSB of each other, about 0.4 LSB above the window's centre.

@@ -10,4 +10,4 @@ Once the dac bench's figures became rows, its signoff sim runs on the present ce
 
 With the first keepered cell the codes were 77, 33 and 89, with a span of 27.0 % below at ss_1v71_m20 and a step of 0.28 %. The sampler inputs now go through inverters on both wires (sampler-state-loading.md), which loads every line stage more, so D at a given VCTRL grew and the code for 120 ps moved down by 10 to 13 at every corner. At ss_1v71_m20 it reached the coarse low end of the shaped taps, where the step is 0.54 % of D and less than 25 % of span is left below, so the dac_span_low and dac_step rows are missed there.
 
-The same shift explains why the arrival bench reads a period of 95.3 to 96.6 LSB at the words in `trim/`, which are the codes of the first keepered cell. The remedy is to move every code back up by about 13 rather than to reshape the taps: about 4 ps less per controlled stage at the same code, which by the sensitivities of kickback-wave.md is about 14 mV less on VCTRLP, or a trim_mirror pfet of about 4.3 um in place of 4.6 um. That was not simulated, and it moves D, the launch cells and Omega at every corner, so the words must be chosen again after it.
+The same shift explains why the arrival bench read a period of 95.3 to 96.7 LSB at the words 77, 33 and 89, the codes of the first keepered cell. The remedy is to move every code back up by about 13 rather than to reshape the taps: about 4 ps less per controlled stage at the same code, which by the sensitivities of kickback-wave.md is about 14 mV less on VCTRLP, or a trim_mirror pfet of about 4.3 um in place of 4.6 um. That was not simulated, and it moves D, the launch cells and Omega at every corner, so the words must be chosen again after it.
