@@ -97,6 +97,7 @@ Time of one run on one core, from the `.ci/run` run above, in which eight runs s
 | selector, selector_tau, selector_idle, selector_late | not run by signoff | 42 to 63 s, 54 s, 14 s, 94 to 103 s | design runs beside other runs, each corner |
 | dac, dac_kickback | not run by signoff | 4 min, 10 to 11 min | design runs beside other runs, each corner |
 | spread (make spread) | no | about 2.7 min a corner | design runs beside other runs |
+| trim_probe (whole macro, make trim's first steps) | no | 644 to 807 CPU s a conversion at a low level, 1,456 at a high level | at tt, two sessions beside other runs; see `doc/trim.md` |
 
 A whole-macro run held about 8.4 GB while ngspice copied every size bin of the kit's MOSFET models into every device. The command benches now cut the model file to the bins that their devices select (`benches/kit_bins.tcl`, `doc/notes/whole-macro-memory.md`), and a run holds 2.7 to 3.5 GB, so eight run side by side on the 24 GB machine with a few GB of swap. The 110 ns whole-macro run at ss_1v71_m20 was timed first, before the whole-macro rows went back into CI: 31 minutes (1840 CPU seconds) beside two other whole-macro runs and a few short benches, on the cells before the controlled cell got its keepers.
 

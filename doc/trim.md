@@ -58,13 +58,23 @@ Each conversion is a transient of its own in one session: the words, START and M
 
 ## Cost
 
-| Figure | Value | Source |
-|---|---|---|
-| loading one session (parse, expansion), CPU | 56 to 101 s | trim_probe at tt, two sessions at once |
-| one conversion, channel 0's low level | 758 to 761 CPU s, 3,640 to 3,710 accepted points | trim_probe at tt, conversions 1 and 2 |
-| reset between conversions | about 56 s of expansion and parsing | session log of trim_probe at tt |
-| memory | 4.0 GB a session | trim_probe at tt |
-| conversions, first trim from design-time words | 79 (typical case), 95 to 101 (start at an end of the span) | stand-in, two sessions |
-| conversions, re-trim from its own words and levels | 35 | stand-in, two sessions |
+The probe at tt (`signoff sim signoff/aldvern.toml trim_probe --corner tt`, commit ee4b0c7, two sessions beside other work on the 8 cores) located channel 0's level 3 at -207.41 ps (-207.90 to -206.91 ps) at words 77 77 77 in ten conversions, and its word test at -3802.55 ps read 31 against level 33, so D at word 77 exceeds the target: the count puts it between 124.0 and 128.4 ps, a period of 93.5 to 96.8 LSB. FIRED_S rose at 14.384 ns, 1.36 ns after the selecting edge, and VALID at 29.14 ns in every conversion.
 
-See doc/notes/trim-conversions.md for the conversion count against its aim of 40.
+| Figure | Value |
+|---|---|
+| loading one session (parse and expansion), CPU | 56 s and 101 s, the two loading side by side |
+| conversion at a low level (flight window 2.6 ns) | 644 to 807 CPU s, 3,525 to 3,710 accepted points |
+| conversion at a high level (flight window 8.7 ns) | 1,456 CPU s, 8,597 accepted points |
+| reset between conversions (expansion and parsing, within the figures above) | 56 CPU s |
+| memory | 4.0 GB a session |
+| the probe (11 conversions) | 8,830 CPU s, 85 min wall |
+
+The stand-in's trims give the number of each kind of conversion, and with the figures above an estimate for a corner on two sessions:
+
+| Trim | Conversions (low, high) | CPU | Wall on two sessions |
+|---|---|---|---|
+| first, from design-time words 7 to 14 words off | 79 (32, 47) | 25 h | 16 h |
+| first, from words at an end of the span | 95 to 101 | 30 to 31 h | 19 to 22 h |
+| re-trim from its own words and levels | 35 (14, 21) | 11 h | 6.3 h |
+
+Three corners in 90 minutes on the 8 cores would allow about 14,000 CPU s a corner, under a third of a re-trim, and the 24 GB of the machine hold at most five sessions of 4 GB. See doc/notes/trim-conversions.md for the conversion count against its aim of 40.
