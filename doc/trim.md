@@ -54,7 +54,7 @@ The trim bench is a command bench that no row reads, so `signoff run` never runs
 | -probe 2 | also locate the level right of the word test, for the increment at the starting words |
 | -low {LEVEL OFFSET}, -tested {START COUNT} | a low level and a word test from an earlier probe |
 
-Each conversion is a transient of its own in one session: the words, START and MODE are set with `alterparam`, and `reset` re-evaluates them, which keeps the session's parse and its mismatch draw (doc/notes/cosim-reset.md). Reset ends at 2.05 ns, the CLK edge at 5 ns arms the logic, the edge at 13.025 ns selects START, and VALID rises at about 29.14 ns, 16 ns later. The maximum step is 5 ps from 0.1 ns before START until 2 ns after the selecting edge plus 85 ps for each stage up to four beyond the level read, which leaves the fast lines that much margin (FIRED_S rose 1.36 ns after the edge at tt, and a fixed stage takes 52 to 76 ps over the corners), and 1 ns elsewhere. At tt the arrival bench's LSB read 41.611, 41.732 and 41.763 ps at maximum steps of 20, 10 and 5 ps. The differences fall fourfold as the step halves, so 5 ps is about 0.03% short of the converged value, against 0.1% at 10 ps, which would take the whole fit budget.
+Each conversion is a transient of its own in one session: the words, START and MODE are set with `alterparam`, and `reset` re-evaluates them, which keeps the session's parse and its mismatch draw (doc/notes/cosim-reset.md). Conversions are not chained within one transient: after VALID the logic holds the clears low and waits five periods before it re-arms, so a second conversion in the same transient would cost about 36 ns of simulated time, against 30 ns for a fresh transient after a reset. Reset ends at 2.05 ns, the CLK edge at 5 ns arms the logic, the edge at 13.025 ns selects START, and VALID rises at about 29.14 ns, 16 ns later. The maximum step is 5 ps from 0.1 ns before START until 2 ns after the selecting edge plus 85 ps for each stage up to four beyond the level read, which leaves the fast lines that much margin (FIRED_S rose 1.36 ns after the edge at tt, and a fixed stage takes 52 to 76 ps over the corners), and 1 ns elsewhere. At tt the arrival bench's LSB read 41.611, 41.732 and 41.763 ps at maximum steps of 20, 10 and 5 ps. The differences fall fourfold as the step halves, so 5 ps is about 0.03% short of the converged value, against 0.1% at 10 ps, which would take the whole fit budget.
 
 ## Cost
 
