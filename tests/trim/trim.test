@@ -156,6 +156,7 @@ test procedure-sessions {make trim's procedure writes generated words, then hold
     close $out
     set saved [array get ::env]
 } -body {
+    unset -nocomplain ::env(TRIM_OPTIONS)
     set ::env(PATH) "$bin:$::env(PATH)"
     set ::env(TRIM_STANDIN) [case trim_typical.standin]
     array set ::env [list SIGNOFF_CORNER standin SIGNOFF_HEADER /dev/null SIGNOFF_NETLIST /dev/null SIGNOFF_DIR $folder]
