@@ -58,7 +58,7 @@ Each conversion is a transient of its own in one session: the words, START and M
 
 ## Cost
 
-The probe at tt (`signoff sim signoff/aldvern.toml trim_probe --corner tt`, commit ee4b0c7, two sessions beside other work on the 8 cores) located channel 0's level 3 at -207.41 ps (-207.90 to -206.91 ps) at words 77 77 77 in ten conversions, and its word test at -3802.55 ps read 31 against level 33, so D at word 77 exceeds the target: the count puts it between 124.0 and 128.4 ps. A second probe from that level and test (`TRIM_OPTIONS='-probe 2 -low {3 -207.4075} -tested {-3802.547 31} -resolution 16 -limit 4'`) read 31 at -3756.29 ps and 30 at -3710.04 ps, which puts level 31 between them and D between 125.09 and 126.75 ps, a period of 94.7 to 95.9 LSB. Word 77 is therefore about 16 to 19 words high for these cells at tt, which agrees with the LSB of 41.6 to 41.8 ps that the arrival bench reads at that word. FIRED_S rose at 14.384 ns, 1.36 ns after the selecting edge, and VALID at 29.14 ns in every conversion.
+The probe at tt (`signoff sim signoff/aldvern.toml trim_probe --corner tt`, commit ee4b0c7, two sessions beside other work on the 8 cores) located channel 0's level 3 at -207.41 ps (-207.90 to -206.91 ps) at words 77 77 77 in ten conversions, and its word test at -3802.55 ps read 31 against level 33, so D at word 77 exceeds the target: the count puts it between 124.0 and 128.4 ps. A second probe from that level and test (`TRIM_OPTIONS='-probe 2 -low {3 -207.4075} -tested {-3802.547 31} -resolution 16 -limit 4'`) read 31 at -3756.29 ps and 30 at -3710.04 ps, which puts level 31 between them and D between 125.09 and 126.75 ps, a period of 94.7 to 95.9 LSB. D/3, the LSB, is then 41.70 to 42.25 ps, and word 77 lies about 15 to 20 fine steps of the DAC high for these cells at tt. FIRED_S rose at 14.384 ns, 1.36 ns after the selecting edge, and VALID at 29.14 ns in every conversion.
 
 | Figure | Value |
 |---|---|
