@@ -58,16 +58,17 @@ Each conversion is a transient of its own in one session: the words, START and M
 
 ## Cost
 
-The probe at tt (`signoff sim signoff/aldvern.toml trim_probe --corner tt`, commit ee4b0c7, two sessions beside other work on the 8 cores) located channel 0's level 3 at -207.41 ps (-207.90 to -206.91 ps) at words 77 77 77 in ten conversions, and its word test at -3802.55 ps read 31 against level 33, so D at word 77 exceeds the target: the count puts it between 124.0 and 128.4 ps. A second probe from that level and test (`TRIM_OPTIONS='-probe 2 -low {3 -207.4075} -tested {-3802.547 31} -resolution 16 -limit 4'`) read 31 at -3756.29 ps and 30 at -3710.04 ps, which puts level 31 between them and D between 125.09 and 126.75 ps, a period of 94.7 to 95.9 LSB. D/3, the LSB, is then 41.70 to 42.25 ps, and word 77 lies about 15 to 20 fine steps of the DAC high for these cells at tt. FIRED_S rose at 14.384 ns, 1.36 ns after the selecting edge, and VALID at 29.14 ns in every conversion.
+The probe at tt (`signoff sim signoff/aldvern.toml trim_probe --corner tt`, commit ee4b0c7, two sessions beside other work on the 8 cores) located channel 0's level 3 at -207.41 ps (-207.90 to -206.91 ps) at words 77 77 77 in ten conversions, and its word test at -3802.55 ps read 31 against level 33, so D at word 77 exceeds the target: the count puts it between 124.0 and 128.4 ps. A second probe from that level and test (`TRIM_OPTIONS='-probe 2 -low {3 -207.4075} -tested {-3802.547 31} -resolution 16 -limit 4'`, commit 6d63283) put level 31 between -3725.46 and -3710.04 ps in four conversions, so D at word 77 is 125.37 +- 0.28 ps, a period of 95.7 LSB and an LSB of 41.79 ps, about 16 fine steps of the DAC above the target. The probes ran on the cells of commit 3c8d6d7.
 
 | Figure | Value |
 |---|---|
 | loading one session (parse and expansion), CPU | 56 s and 101 s, the two loading side by side |
 | conversion at a low level (flight window 2.6 ns) | 644 to 807 CPU s, 3,525 to 3,710 accepted points |
-| conversion at a high level (flight window 8.7 to 8.8 ns) | 1,356 to 1,456 CPU s, 8,597 to 8,877 accepted points |
+| conversion at a high level (flight window 8.7 to 8.8 ns) | 1,356 to 1,456 CPU s, 8,597 to 8,877 accepted points (five conversions) |
 | reset between conversions (expansion and parsing, within the figures above) | 56 CPU s |
 | memory | 4.0 GB a session |
-| the probe (11 conversions) | 8,830 CPU s, 85 min wall |
+| the first probe (11 conversions) | 8,830 CPU s, 85 min wall |
+| the second probe (4 conversions) | 5,669 CPU s, 46 min wall |
 
 The stand-in's trims give the number of each kind of conversion, and with the figures above an estimate for a corner on two sessions:
 
