@@ -54,17 +54,28 @@ The trim bench is a command bench that no row reads, so `signoff run` never runs
 | -probe 2 | also locate the level right of the word test, for the increment at the starting words |
 | -low {LEVEL OFFSET}, -tested {START COUNT} | a low level and a word test from an earlier probe |
 
-Each conversion is a transient of its own in one session: the words, START and MODE are set with `alterparam`, and `reset` re-evaluates them, which keeps the session's parse and its mismatch draw (doc/notes/cosim-reset.md). Reset ends at 2.05 ns, the CLK edge at 5 ns arms the logic, the edge at 13.025 ns selects START, and VALID rises at about 29.14 ns, 16 ns later. The maximum step is 5 ps from 0.1 ns before START until 2 ns after the selecting edge plus 85 ps for each stage up to four beyond the level read, which leaves the fast lines that much margin (FIRED_S rose 1.36 ns after the edge at tt, and a fixed stage takes 52 to 76 ps over the corners), and 1 ns elsewhere. At tt the arrival bench's LSB read 41.611, 41.732 and 41.763 ps at maximum steps of 20, 10 and 5 ps. The differences fall fourfold as the step halves, so 5 ps is about 0.03% short of the converged value, against 0.1% at 10 ps, which would take the whole fit budget.
+Each conversion is a transient of its own in one session: the words, START and MODE are set with `alterparam`, and `reset` re-evaluates them, which keeps the session's parse and its mismatch draw (doc/notes/cosim-reset.md). Conversions are not chained within one transient: after VALID the logic holds the clears low and waits five periods before it re-arms, so a second conversion in the same transient would cost about 36 ns of simulated time, against 30 ns for a fresh transient after a reset. Reset ends at 2.05 ns, the CLK edge at 5 ns arms the logic, the edge at 13.025 ns selects START, and VALID rises at about 29.14 ns, 16 ns later. The maximum step is 5 ps from 0.1 ns before START until 2 ns after the selecting edge plus 85 ps for each stage up to four beyond the level read, which leaves the fast lines that much margin (FIRED_S rose 1.36 ns after the edge at tt, and a fixed stage takes 52 to 76 ps over the corners), and 1 ns elsewhere. At tt the arrival bench's LSB read 41.611, 41.732 and 41.763 ps at maximum steps of 20, 10 and 5 ps. The differences fall fourfold as the step halves, so 5 ps is about 0.03% short of the converged value, against 0.1% at 10 ps, which would take the whole fit budget.
 
 ## Cost
 
-| Figure | Value | Source |
-|---|---|---|
-| loading one session (parse, expansion), CPU | 56 to 101 s | trim_probe at tt, two sessions at once |
-| one conversion, channel 0's low level | 758 to 761 CPU s, 3,640 to 3,710 accepted points | trim_probe at tt, conversions 1 and 2 |
-| reset between conversions | about 56 s of expansion and parsing | session log of trim_probe at tt |
-| memory | 4.0 GB a session | trim_probe at tt |
-| conversions, first trim from design-time words | 79 (typical case), 95 to 101 (start at an end of the span) | stand-in, two sessions |
-| conversions, re-trim from its own words and levels | 35 | stand-in, two sessions |
+The probe at tt (`signoff sim signoff/aldvern.toml trim_probe --corner tt`, commit ee4b0c7, two sessions beside other work on the 8 cores) located channel 0's level 3 at -207.41 ps (-207.90 to -206.91 ps) at words 77 77 77 in ten conversions, and its word test at -3802.55 ps read 31 against level 33, so D at word 77 exceeds the target: the count puts it between 124.0 and 128.4 ps. A second probe from that level and test (`TRIM_OPTIONS='-probe 2 -low {3 -207.4075} -tested {-3802.547 31} -resolution 16 -limit 4'`, commit 6d63283) put level 31 between -3725.46 and -3710.04 ps in four conversions, so D at word 77 is 125.37 +- 0.28 ps, a period of 95.7 LSB and an LSB of 41.79 ps, about 16 fine steps of the DAC above the target. The probes ran on the cells of commit 3c8d6d7.
 
-See doc/notes/trim-conversions.md for the conversion count against its aim of 40.
+| Figure | Value |
+|---|---|
+| loading one session (parse and expansion), CPU | 56 s and 101 s, the two loading side by side |
+| conversion at a low level (flight window 2.6 ns) | 644 to 807 CPU s, 3,525 to 3,710 accepted points |
+| conversion at a high level (flight window 8.7 to 8.8 ns) | 1,356 to 1,456 CPU s, 8,597 to 8,877 accepted points (five conversions) |
+| reset between conversions (expansion and parsing, within the figures above) | 56 CPU s |
+| memory | 4.0 GB a session |
+| the first probe (11 conversions) | 8,830 CPU s, 85 min wall |
+| the second probe (4 conversions) | 5,669 CPU s, 46 min wall |
+
+The stand-in's trims give the number of each kind of conversion, and with the figures above an estimate for a corner on two sessions:
+
+| Trim | Conversions (low, high) | CPU | Wall on two sessions |
+|---|---|---|---|
+| first, from design-time words 7 to 14 words off | 79 (32, 47) | 25 h | 16 h |
+| first, from words at an end of the span | 95 to 101 | 30 to 31 h | 19 to 22 h |
+| re-trim from its own words and levels | 35 (14, 21) | 11 h | 6.3 h |
+
+Three corners in 90 minutes on the 8 cores would allow about 14,000 CPU s a corner, under a third of a re-trim, and the 24 GB of the machine hold at most five sessions of 4 GB. See doc/notes/trim-conversions.md for the conversion count against its aim of 40.
