@@ -122,7 +122,7 @@ The first landing's sign-off runs were read against the plan; the failing cases 
      - Every one of the 13 whole-macro errors was zero or negative (mean -1.2 LSB), and 110 ns read 2748 at tt and ss_1v71_m20 although both truncations see the same fraction.
      - serious
      - Cause found from the thermometer bits of one 110 ns run and from arrival runs with the event at three phases (``doc/notes/sampler-state-loading.md``): a sampler hung on the line wires loaded them differently before and after its decision, so the LSB was 40.53 ps where the slow edge leads and 39.78 ps where the fast edge leads, and the START count read about 1.15 LSB low. Each sampler now takes data and clock through inverters on the complementary wires, with twins on the true wires; the LSB reads 41.602, 41.611 and 41.615 ps at the three phases. Stage 1 is now a whole tile behind controlled launch cells, with the launch offsets made on the fast side (``doc/notes/first-stage-drive.md``); fine INL reads 0.070 LSB at tt with stage 1 counted.
-     - Project rows ``fine_inl_budget`` (at most 0.3 LSB) and ``trim_residual`` (at most 0.2 % of D) at every corner; ``macro_error``. The systematic part of the budget (at most 0.2 LSB) has no bench of its own yet and is pending.
+     - Project rows ``fine_inl_budget`` (at most 0.3 LSB) and ``trim_residual`` (at most 0.2 % of D) at every corner; ``macro_error``. Fixed; the trim residual at ss_1v71_m20 (0.22 %) and the systematic part of the budget (at most 0.2 LSB), which has no bench of its own yet, are listed.
    * - T2
      - All whole-macro runs put START 0.3 ns after a clock edge, so N2 was read at one place.
      - serious
@@ -131,8 +131,8 @@ The first landing's sign-off runs were read against the plan; the failing cases 
    * - T3
      - With coupling-only decoupling a 10 mV vdd step between the flights of a 110 ns conversion moves the STOP thresholds by 1.2 to 1.6 LSB.
      - serious
-     - See the supply step bench and its row below the table.
-     - Project row on ``supply_step``
+     - The trim DAC's decoupling moved from across VCTRL and VCTRLP to the rails (VCTRL to vss, VCTRLP to vdd with 22 of its 32 plates to vss), and ``supply_step`` flies one interpolator with and without a 10 mV step just ahead of the flight: 1.85 LSB before at tt, and 0.059, 0.469 and 0.387 LSB after at tt, ss_1v71_m20 and ff_1v89_85 against 0.1 (CI run of commit 2cde8cf) (three decoupling ratios tried, ``doc/notes/supply-step.md``). Open and listed.
+     - Project row ``supply_step`` (pending)
    * - T4
      - The logic's 48 flip-flops run on the free 250 MHz clock, 0.49 mW before the clock tree, which takes the macro over 1.5 mW.
      - serious
@@ -141,35 +141,35 @@ The first landing's sign-off runs were read against the plan; the failing cases 
    * - T5
      - signoff runs only benches that rows read, so the selector and DAC targets were never judged and no fault could aim at them.
      - serious
-     - The selector and DAC targets are the project's own rows in ``signoff/aldvern.toml``; the replica flip-flop left out of the slow path is planted and caught by the Omega row.
-     - Selector and DAC rows; fault ``replica_left_out``
+     - The selector and DAC targets are the project's own rows in ``signoff/aldvern.toml``, and no goal is left; the replica flip-flop left out of the slow path is planted and moves Omega - phi from 7.03 to 11.65 LSB at tt. Fixed; the DAC's span and step at ss_1v71_m20 are missed and listed (the codes moved onto the coarse taps, ``doc/notes/trim-span-slow-corner.md``).
+     - Omega, FF1, idle, late decision, DAC and kickback rows; fault ``replica_left_out``
    * - T6
      - A 2.5 ns whole-macro run took 993 s, 29 of its 54 ns before START; R9 said the runs start armed, which they did not.
      - moderate
-     - The logic arms at the first edge after reset; START follows the edge at 5 ns; the run ends 1 ns after VALID; power is one conversion's energy plus three idle periods. The 2.5 ns run at tt takes 555 s beside three other runs (code 59 on the older words, the same deck). R9's text stands corrected by this row.
+     - The logic arms at the first edge after reset; START follows the edge at 5 ns; the run ends 1 ns after VALID; power is one conversion's energy plus three idle periods. The 2.5 ns run at tt took 555 s of analysis beside three other runs (code 59 on the older words), against 993 s before. R9's claim that the runs started armed was wrong until this change; this row corrects it. No run of the old and the new deck on the same cells and words was made, so that no code moved is not shown; the arrival bench is unchanged by it. CI on commit 2cde8cf took 95 minutes, over its 90 and the aim of 30; listed (``ci-time``).
      - CPU table in the README; CI time
    * - T7
      - Stage sigma read 2.68 ps against R10's 2.42 ps budget, channel 0 only, on decoupling the design does not use.
      - moderate
-     - See the mismatch rows below the table.
-     - ``stage_sigma``; project rows for each channel
+     - The mismatch bench prints all three channels and feeds them through the trim DAC's own decoupling network: 3.34, 3.03 and 3.03 ps at tt, over both the 2.42 ps budget and the 3.0 ps row. Larger keeper switches gave 2.90, 3.36 and 3.17 ps but slowed each stage by 62 ps and were not kept (``doc/notes/stage-sigma-budget.md``). Open and listed.
+     - ``stage_sigma``; ``stage_sigma_budget0`` to ``2`` (pending)
    * - T8
      - Kickback over a whole line read 0.088 to 0.124 LSB against 0.05.
      - moderate
-     - See the kickback row below the table.
-     - Project row ``kickback``
+     - Three decoupling arrangements were tried: across the two voltages 0.088 to 0.124 LSB, on the rails 0.134 to 0.175 LSB, 48 sites a rail 0.123 LSB at ff_1v89_85. The supply step needs the rails, and about 220 sites a channel would meet 0.05 (``doc/notes/kickback-wave.md``). Open and listed.
+     - Project row ``kickback`` (pending)
    * - T9
      - Channel 1's launch offset read 1.23 LSB at ss_1v71_m20.
      - moderate
-     - Launch offsets are made on the fast side (launch1 and launch2 on the fast lines, fixed cells on the slow ones).
-     - Project rows on the arrival bench's launch offsets
+     - Launch offsets are made on the fast side (launch1 and launch2 on the fast lines, fixed cells on the slow ones): channel 1 reads 0.95 to 0.99 LSB, channel 2 1.95 to 2.12 LSB over the corners (arrival runs on the words of ``trim/``). Channel 2 at ss_1v71_m20 stays open and listed.
+     - Project rows ``launch_offset1`` and ``launch_offset2`` (the second pending)
    * - T10
      - Omega had three figures on record, 7.97 LSB at ss_1v71_m20 against 8.
      - minor
-     - See the Omega row below the table.
-     - Omega row
+     - Omega is measured in the arrival bench, where the thresholds are: the selector deck finds the latest event that FF1 takes and the arrival flight is moved to it, so Omega - phi comes from one fit, 7.06, 6.67 and 7.14 LSB at tt, ss_1v71_m20 and ff_1v89_85. Doubling the CLKD buffer made CLKD 3.7 ps later, so the buffer stays. Fixed; the README keeps this one figure.
+     - Project row ``omega``
    * - T11
      - The selector benches biased VCTRLP0 through a 6.5 um copy of a 4.6 um mirror; the mismatch bench held VCTRL on sources.
      - moderate
-     - The benches take bias and decoupling from the design's own subcircuits.
-     - Selector rows; ``stage_sigma``
+     - Every bench that needs a control voltage takes it from ``trim_dac`` at the corner's words, the selector is loaded by the interpolator's own front end, and the mismatch bench feeds its sources through the DAC's own decoupling network (``doc/notes/selector-bench-bias.md``). Fixed.
+     - Omega, late decision and stage sigma rows

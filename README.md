@@ -34,60 +34,71 @@ N1 is the number of clock periods between the two selected edges, N2 the START i
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is extracted yet), with the design-time trim words in `trim/`. Rows of the specification are from one `.ci/run` on a clean clone of commit 6dfe0a6 (`signoff run` with -j 8, 64 minutes wall and 450 CPU minutes, ending in SIGNOFF OPEN with both planted faults caught); later commits change documents, the pending list and the swap sizing of `.ci/run` only. The full table of a sign-off run is in `build/signoff/aldvern/` after `make test`.
+Every figure is from the schematic cells, with the chains built of `stage` (the tile with its estimated wire loads), and from the words in `trim/`: 63, 19 and 76 at tt, ss_1v71_m20 and ff_1v89_85, design-time words found by stepping the word in arrival runs, since `make trim` costs hours a corner (see below). No figure is from the extracted tile except those of the drawn tile's own section.
 
-| Figure | Limit | tt | ss_1v71_m20 | ff_1v89_85 | Bench |
-|---|---|---|---|---|---|
-| function.error_lsb at 109.915 ns, LSB | at most 2 | 1.875 (code 2746) | | | function |
-| function.error_lsb at 99.893 ns, LSB | at most 2 | 0.325 (code 2497) | 1.325 (code 2496) | 0.325 (code 2497) | function |
-| convert.error_lsb at 2.5 ns, LSB | at most 2 | 1.5 (code 61) | 2.5 (code 60), missed | 1.5 (code 61) | convert |
-| convert.error_lsb at 40 ns, LSB | at most 2 | 1 (code 999) | 0 (code 1000) | 0 (code 1000) | convert |
-| convert.error_lsb at 110 ns, LSB | at most 2 | 2 (code 2748) | 2 (code 2748) | 1 (code 2749) | convert |
-| power.core_mw, one conversion in 200 ns, mW | at most 1.5 | 1.11 | | | power |
-| arrival.period_lsb, LSB | 99.5 to 100.5 | 100.02 | 99.97 | 99.76 | arrival |
-| arrival.lsb_ps (mean LSB), ps | 39.8 to 40.2 | 39.99 | 40.01 | 40.10 | arrival |
-| arrival.inl_lsb (fine INL), LSB | at most 1.0 | 0.86 | 0.82 | 0.78 | arrival |
-| launch offsets of channels 1 and 2, LSB | 1 and 2 | 1.07, 2.04 | 1.23, 2.23 | 0.98, 1.96 | arrival |
-| mismatch.stage_diff_ps (sigma of 30 samples), ps | at most 3.0 | 2.68 | | | mismatch |
-| jitter.rms_ps (an estimate from .noise), ps | at most 6 | 2.24 | | | jitter |
-| drift.lsb_drift_pct at 0 and 70 C with the 27 C words (stretch), % | at most 8 | 5.7, 8.7 (missed at 70 C) | | | drift |
+### Sign-off run
 
-The whole-macro error misses 2 LSB at one of its nine points, 2.5 ns at ss_1v71_m20.
-
-The project's own rows (edge selection, trim DAC, launch offsets, stage sigma budget and supply step) are held at every corner by the same `signoff run`. The figures below are from `signoff sim` runs of each bench on the circuit of commit d210e1a, with the trim DAC's decoupling on the rails, at the words 77, 33 and 89 (tt, ss_1v71_m20, ff_1v89_85) of the first keepered cell, which give a period of 95.3 to 96.7 LSB on these cells (`doc/notes/trim-span-slow-corner.md`). Words chosen again for these cells move every figure that depends on D. The stage sigma rows run at tt alone, over the 30 fixed-seed samples.
+The rows below are from one `.ci/run` on a clean clone of commit 2cde8cf (`signoff run signoff/aldvern.toml` with -j 7, then `signoff/tile.toml`; the run's time is in the CPU time section), which ended in SIGNOFF OPEN: every row that failed is on the pending list. Later commits change documents, the pending list's figures and the swap sizing of `.ci/run` only. "Missed" marks a row on the pending list.
 
 | Row | Figure | Limit | tt | ss_1v71_m20 | ff_1v89_85 |
 |---|---|---|---|---|---|
-| omega | arrival.omega_phi_lsb (Omega - phi), LSB | 5 to 8 | 7.03 | 6.71 (a) | 7.09 |
-| clkd_skew | arrival.clkd_skew_ps, ps | at most 4 | 0.057 | 0.053 (a) | 0.074 |
-| fast_pair_skew | arrival.fast_pair_skew_ps, ps | at most 3 | 0.88 | 0.29 (a) | 0.79 |
-| slow_pair_skew | arrival.slow_pair_skew_ps, ps | at most 3 | 1.82 | 0.05 (a) | 2.54 |
+| period_lsb | arrival.period_lsb, LSB | 99.5 to 100.5 | 99.94 | 100.21 | 100.13 |
+| mean_lsb | arrival.lsb_ps, ps | 39.8 to 40.2 | 40.02 | 39.92 | 39.95 |
+| fine_inl, fine_inl_budget | arrival.inl_lsb, LSB | at most 1.0; at most 0.3 | 0.069 | 0.129 | 0.092 |
+| trim_residual | arrival.trim_residual_pct, % | at most 0.2 | 0.060 | 0.220, missed | 0.152 |
+| macro_error at 2.5, 40 and 110 ns | convert.error_lsb, LSB | at most 2 | 1.5, 0, 0 | 1.5, 1, 0 | 0.5, 0, 0 |
+| function at 99.893 ns | function.error_lsb, LSB | at most 2 | 0.675 | 0.325 | 0.325 |
+| function_typical at 109.915 ns | function.error_lsb, LSB | at most 2 | 0.125 | | |
+| power | power.core_mw (one conversion and idle periods at 5 Mconversions/s), mW | at most 1.5 | 1.21 | | |
+| jitter | jitter.rms_ps (an estimate from .noise), ps | at most 6 | 2.05 | | |
+| stage_sigma | mismatch.stage_diff_ps, sigma of 30 samples, ps | at most 3.0 | 3.34, missed | | |
+| stage_sigma_budget0, 1, 2 | mismatch.stage_diff_ps, stage_diff1_ps, stage_diff2_ps, ps | at most 2.42 | 3.34, 3.03, 3.03, missed | | |
+| drift (stretch) at 0 and 70 C | drift.lsb_drift_pct, % | at most 8 | 5.62, 8.50 (missed, stretch) | | |
+| omega | arrival.omega_phi_lsb (Omega - phi), LSB | 5 to 8 | 7.05 | 6.67 | 7.14 |
+| clkd_skew, fast_pair_skew, slow_pair_skew | arrival skews, ps | at most 4, 3, 3 | 0.054, 0.93, 1.71 | 0.067, 0.27, 0.20 | 0.074, 1.07, 2.70 |
+| launch_offset1, launch_offset2 | arrival launch offsets, LSB | 0.9 to 1.1, 1.9 to 2.1 | 0.950, 1.994 | 0.986, 2.124 (missed) | 0.956, 1.950 |
 | ff1_tau | selector_tau.ff1_tau_ps, ps | at most 30 | 16.7 | 21.9 | 12.6 |
-| idle_false_fired, idle_fired_after | selector_idle.false_fired, fired_after | 0, at least 1 | 0, 1 | 0, 1 | 0, 1 |
+| idle_false_fired, idle_fired_after | selector_idle, count | 0; at least 1 | 0, 1 | 0, 1 | 0, 1 |
 | late_decision | selector_late.late_ok | at least 1 | 1 | 1 | 1 |
-| dac_span_low, dac_span_high | dac.span_low_pct, span_high_pct, % | at least 25 | 33.0, 36.3 | 21.9 (missed), 52.8 | 37.1, 33.0 |
-| dac_step | dac.step_pct, % | at most 0.35 | 0.26 | 0.54 (missed) | 0.27 |
-| dac_string_current | dac.string_ua, uA | at most 50 | 4.90 | 3.97 | 6.07 |
-| dac_tap_error | dac.tap_error_mv, mV | at most 0.1 | 0.0012 | 0.0053 | 0.0007 |
-| kickback | dac_kickback.kickback_lsb, LSB | at most 0.05 | 0.134 (missed) | 0.156 (missed) | 0.175 (missed) |
-| launch_offset1 | arrival.launch_offset1_lsb, LSB | 0.9 to 1.1 | 0.989 | 0.956 (a) | 0.985 |
-| launch_offset2 | arrival.launch_offset2_lsb, LSB | 1.9 to 2.1 | 2.081 | 2.118 (a, missed) | 1.942 |
-| stage_sigma_budget0, 1, 2 | mismatch.stage_diff_ps, stage_diff1_ps, stage_diff2_ps (sigma of 30 samples), ps | at most 2.42 | 3.34, 3.03, 3.03 (missed; the locked 3.0 ps row on channel 0 too) | tt only | tt only |
-| supply_step | supply_step.threshold_move_lsb, LSB | at most 0.1 | 0.093 | 0.44 (b, missed) | 0.43 (b, missed) |
+| dac_span_low, dac_span_high | dac span, % | at least 25 | 33.0, 36.3 | 21.9 (missed), 52.8 | 37.1, 33.0 |
+| dac_step | dac.step_pct, % | at most 0.35 | 0.26 | 0.54, missed | 0.27 |
+| dac_string_current, dac_tap_error | dac, uA, mV | at most 50, 0.1 | 4.90, 0.0012 | 3.97, 0.0053 | 6.07, 0.0007 |
+| kickback | dac_kickback.kickback_lsb, LSB | at most 0.05 | 0.134, missed | 0.156, missed | 0.175, missed |
+| supply_step | supply_step.threshold_move_lsb, LSB | at most 0.1 | 0.059 | 0.469, missed | 0.387, missed |
+| logic_bench, logic_reset | failures, unknown outputs | 0, 0 | 0, 0 | | |
 
-(a) From the circuit of commit 3c569da, whose decoupling was still across VCTRL and VCTRLP; at tt that circuit read 7.04, 0.059, 0.94, 1.82, 0.969 and 2.059 in the same rows. (b) From a copy of the worktree with the devices of commit d210e1a. The planted fault replica_left_out moves Omega - phi from 7.03 to 11.65 LSB at tt, so the omega row catches it there (the other corners were not run). The notes in `doc/notes/` give the causes of the misses: the trim span and step at ss_1v71_m20 (`trim-span-slow-corner.md`), kickback and supply step, which pull the decoupling in opposite directions (`kickback-wave.md`, `supply-step.md`), the stage sigma (`stage-sigma-budget.md`) and the launch offsets (`launch-offsets.md`).
+The model and flow rows are not measured, as neither is built. Against the first landing, the whole-macro error no longer leans low at long intervals: 110 ns reads 2750 at every corner, where it read 2748 and 2749. The three planted faults of the macro, tap_select_crossed, replica_left_out and coarse_without_carry, were each caught (faults 3 of 3, 631 s).
 
-Rows that are not met, and parts of the specification that are not built, are listed with their figures and reasons in `signoff/pending`, which CI prints.
+### Design runs
+
+The runs below are `signoff sim` runs, each named with the commit of its cells.
+
+| Figure | tt | ss_1v71_m20 | ff_1v89_85 | Run |
+|---|---|---|---|---|
+| arrival: period_lsb, lsb_ps, fine INL, trim residual | 99.943 LSB, 40.023 ps, 0.069 LSB, 0.06 % | 100.21 LSB, 39.917 ps, 0.129 LSB, 0.22 % | 100.13 LSB, 39.950 ps, 0.092 LSB, 0.15 % | arrival, commit 09f0a69 (tt on word 63 of commit 6a50d23) |
+| arrival: launch offsets of channels 1 and 2, Omega - phi | 0.950, 1.994, 7.05 LSB | 0.986, 2.124, 6.67 LSB | 0.956, 1.950, 7.14 LSB | the same |
+| convert: code at 2.5, 40 and 110 ns (interval / 40 ps: 62.5, 1000, 2750) | 62, 999, 2749 on word 62 | 62 at 2.5 ns on word 19 | | convert, commit 3451427 |
+| fine INL over 10 fixed-seed mismatch samples | 0.29 to 0.98 LSB, mean 0.70, sigma 0.25, mean + 3 sigma 1.45 LSB | | | arrival with --samples 10, commit 3451427, word 62 |
+
+The fine INL of the nominal run is far inside its 1 LSB row, but under mismatch it follows stage sigma, which misses its row: mean plus three sigma of the ten samples is 1.45 LSB, the datasheet's figure until stage sigma is mended. Each block's shortest bench was also run at the crossings of the ranges (`doc/crossings.md`): the string's taps are coarse where three of them need their code. The repairs of the review of the first landing, T1 to T11, are in `doc/design_review.rst`, and every row that is not met stands in `signoff/pending` with its figure and reason, which CI prints.
+
+### Production trim
+
+`make trim CORNER=name` (`doc/trim.md`) trims the three words on the whole macro as a tester would, reading only CODE in MODE 1 to 3, and writes `trim/CORNER.words`. It has run its probe at tt only: channel 0's low level located to 1 ps in 10 conversions (8,830 CPU s for 11 conversions, 85 min wall), and the high level at word 77 (5,669 CPU s for 4 conversions), which put D at 125.37 +- 0.28 ps there. A conversion costs 644 to 807 CPU s at a low level and 1,356 to 1,456 s at a high level, so a re-trim from its own words (35 conversions on the stand-in) is about 11 CPU hours a corner and a first trim (79 to 101 conversions) 25 to 31 hours, against the aim of three corners in 90 minutes on 8 cores. The words of `trim/` are therefore design-time words, and both figures are listed as pending.
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine (`signoff help`). `signoff run signoff/aldvern.toml` runs every bench at the corners tt, ss_1v71_m20 and ff_1v89_85, holds each figure to the specification's limits in `signoff/aldvern.limits.toml` (an exact copy of the locked file) and to the project's own rows, and plants the project's faults. Only SIGNOFF PASS, its last line, is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command of this machine (`signoff help`). `signoff run signoff/aldvern.toml` runs every bench at the corners tt, ss_1v71_m20 and ff_1v89_85, holds each figure to the specification's limits in `signoff/aldvern.limits.toml` (an exact copy of the locked file) and to the project's own rows, and plants the project's faults; `signoff run signoff/tile.toml` does the same for the drawn tile (DRC, LVS, extraction and its mismatch rows, with `signoff/tile.limits.toml`). Only SIGNOFF PASS, its last line, is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Drawn tile
 
-The tile, stage i of all three channels, is drawn by `layout/tile.tcl` in Magic and signed off by `make tile-signoff` (`signoff run signoff/tile.toml -j 2`): DRC, LVS and extraction pass, the planted fault (channel 2's slow output wire made longer) is caught by the row channel_skew, and the stage sigma rows fail. `doc/tile.png` shows it: the three channels side by side, each with its nfet row at the foot, a channel of metal-3 tracks and its pfet row under the vdd rail, with the lines running up the tile on metal 4. `doc/tile-layout.md` describes it and lists its ports. Every chain stage of the macro's benches is now the extracted tile.
+The tile, stage i of all three channels, is drawn by `layout/tile.tcl` in Magic and signed off by `make tile-signoff` (`signoff run signoff/tile.toml -j 2`): DRC, LVS and extraction pass, the planted fault (channel 2's slow output wire made longer) is caught by the row channel_skew, and the stage sigma rows fail. `doc/tile.png` shows it: the three channels side by side, each with its nfet row at the foot, a channel of metal-3 tracks and its pfet row under the vdd rail, with the lines running up the tile on metal 4. `doc/tile-layout.md` describes it and lists its ports.
 
-The drawn wires load each line node with 11.5 fF (slow) and 10.7 fF (fast), the next tile's input included, against the 1.5 fF that the schematic estimated, so the lines run 2.0 and 2.4 times slower than on the schematic, D nearly doubles, and the words of `trim/` no longer reach 40 ps. Figures of one `make tile-signoff` run and of `signoff sim` runs at tt on this commit:
+![The drawn tile: channels 0, 1 and 2 from left to right](doc/tile.png)
+
+The macro's benches do not simulate the extracted tile yet: their chains are built of `stage`, the tile's schematic with an estimate of 1.5 fF of wire on each line output, since the drawn tile's wires are about seven times that.
+
+The drawn wires load each line node with 11.5 fF (slow) and 10.7 fF (fast), the next tile's input included, against the 1.5 fF that the schematic estimated, so the lines run 2.0 and 2.4 times slower than on the schematic, D nearly doubles, and no word of the trim DAC reaches 40 ps. Figures of one `make tile-signoff` run and of `signoff sim` runs at tt on commit 8513b2a, with the tile's layout key given in a copy of the macro's configuration and the words 77 of the cells of that time:
 
 | Figure | Limit | Drawn tile | Schematic | Run |
 |---|---|---|---|---|
@@ -99,7 +110,7 @@ The drawn wires load each line node with 11.5 fF (slow) and 10.7 fF (fast), the 
 | arrival.inl_lsb, LSB | at most 1.0 | 0.697 | 0.130 (0.068) | the same |
 | launch offsets of channels 1 and 2, LSB | 1 and 2 | 1.21, 3.08 | 1.04, 2.14 | the same |
 
-The schematic figures in brackets are from commit 3c8d6d7, whose tile still carried the estimated 1.5 fF on each line output; LVS refuses such ideal elements, so they are gone.
+The schematic figures in brackets are from commit 3c8d6d7, whose tile still carried the estimated 1.5 fF on each line output; LVS refuses such ideal elements, so the estimate now sits in `stage`, outside the drawn cell. The line load, and what would remove it, are in `doc/notes/tile-line-load.md`.
 
 ## Set-up and use
 
@@ -108,10 +119,11 @@ The machine must carry ngspice 45 with XSPICE and d_cosim, xschem, Magic, Verila
 | Command | What it does |
 |---|---|
 | `make convert CORNER=tt INTERVAL=109915ps` | netlists the cells, builds the logic for d_cosim and converts one interval with the whole macro on transistors |
-| `make test` | Tcl tests, the logic bench and reset test, then `signoff run` of the whole configuration on 8 cores |
+| `make test` | Tcl tests, the logic bench and reset test, then `signoff run` of every configuration in `signoff/` (the macro, then the drawn tile), whole; the README's test command, which `.ci/run` calls |
 | `make netlist` | xschem netlists of the leaf cells into `build/xschem/` |
 | `make cosim` | the Verilator library of the logic for d_cosim, in `build/cosim/` |
 | `make spread` | untrimmed D against VCTRL at the three corners (design time, not part of CI) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (`signoff/design/crossings.toml`, `doc/crossings.md`; not part of CI) |
 | `make tile-layout` | draws the tile with Magic into `build/layout/tile.gds` |
 | `make tile-signoff` | DRC, LVS, extraction, rows and planted fault of the drawn tile (`signoff/tile.toml`), about 5 min on 2 cores |
 | `make tile-picture` | redraws `doc/tile.png` from the layout with KLayout's Python module (`$PYTHON_EXE`) |
@@ -119,31 +131,22 @@ The machine must carry ngspice 45 with XSPICE and d_cosim, xschem, Magic, Verila
 
 ## CPU time
 
-Time of one run on one core, from the `.ci/run` run above, in which eight runs shared the 8 cores and 6 GB of swap were in use; every run is single-threaded, so its wall time is its CPU time. Design runs are `signoff sim` runs made while designing on the present cells.
+The `.ci/run` of commit 2cde8cf on a clean clone took 5,713 s (95 minutes) from start to end on the 8-core, 24 GB machine: the macro's `signoff run` 82 minutes for its rows (-j 7, seven whole-macro runs at once with 9 GB of swap that `.ci/run` added) and 10.5 minutes for its three faults, the tile's `signoff run` about 1.5 minutes, the rest installing, building and testing. This misses the 90 minutes that CI must hold and is three times the specification's aim of 30 minutes; it stands in the pending list. Whole-macro runs each held up to 4.2 GB resident and 4.9 GB of address space, so `.ci/run` now sizes its swap for 5 GB a run, which gives eight at once.
 
-| Bench | Runs in CI | Time of one run | Note |
+Analysis time of one run as ngspice reported it in that CI run, beside six other runs; every run is single-threaded.
+
+| Bench | Runs | Time of one run | Note |
 |---|---|---|---|
-| convert (whole macro) at 2.5, 40 and 110 ns | 9 | 19 to 20, 30 to 31 and 35 to 42 min | 54, 91 and 161 ns of simulated time |
-| function (whole macro) at 99.893 and 109.915 ns | 4 | 29 to 35 min | |
-| power (whole macro, 223 ns) | 1 | 41 min | |
-| arrival | 3 | 5.3 to 6.4 min | the selector deck's search (about 4 min) runs first; design runs |
-| drift | 2 | 2.8 to 3.1 min | two arrival decks each |
-| jitter | 1 | 2.2 min | |
-| mismatch | 30 samples | about 18 s a sample | through the interpolator's front end since commit 3c569da; design runs |
-| logic_bench | 1 | 22 s | Verilator build and run |
-| logic_reset | 1 | under 1 s | |
-| faults (arrival at three corners on the patched copy, logic bench) | 2 | 86 s in all | |
-| fault replica_left_out (arrival at three corners on the patched copy) | 3 runs | 5.3 min at tt | design run |
-| selector_tau, selector_idle | 3 each | 52 to 61 s, 10 to 14 s | design runs beside one other run, each corner |
-| selector_late | 3 | 10.5 to 11.6 min | design runs beside one other run, each corner |
-| dac, dac_kickback | 3 each | 3.5 to 4.7 min, 8.9 to 10.1 min | design runs beside one other run, each corner |
-| supply_step | 3 | 3.5 to 5.5 min | two flights of one interpolator; design runs |
-| spread (make spread) | no | about 2.7 min a corner | design runs beside other runs |
-| make tile-signoff (DRC, LVS, extraction, 30 mismatch samples, three corners, the fault at three corners) | no | 4.5 min wall, 8.5 CPU min on 2 cores | design run beside other runs |
-| arrival with the extracted tile, tt | no | 3.8 min | design run, 24 ns window |
-| trim_probe (whole macro, make trim's first steps) | no | 644 to 807 CPU s a conversion at a low level, 1,456 at a high level | at tt, two sessions beside other runs; see `doc/trim.md` |
+| convert (whole macro) at 2.5, 40 and 110 ns | 9 | 806 to 932 s, 1,420 to 1,510 s, 2,206 to 2,376 s | armed at the first edge after reset, START after the 5 ns edge, ended 1 ns after VALID |
+| function (whole macro) at 99.893 and 109.915 ns | 4 | 1,952 to 2,070 s | |
+| power (whole macro, 110 ns and three idle periods) | 1 | 2,591 s | ends 21 ns after VALID, when the lines are low again |
+| arrival, with the selector deck's search first | 3 | about 6 min | the search is about 4 min of it, 17 s a step with the DAC in the deck |
+| mismatch | 30 samples at tt | about 18 s a sample | |
+| selector_late, dac_kickback, dac, supply_step | 3 each | about 11, 10, 4 and 5 min | design runs of the same benches |
+| faults (arrival at three corners on each patched copy, logic bench) | 3 | 631 s in all, after the rows | |
+| tile signoff (DRC, LVS, extraction, 30 samples, fault) | 1 | about 1.5 min | |
 
-A whole-macro run held about 8.4 GB while ngspice copied every size bin of the kit's MOSFET models into every device. The command benches now cut the model file to the bins that their devices select (`benches/kit_bins.tcl`, `doc/notes/whole-macro-memory.md`), and a run holds 2.7 to 3.5 GB, so eight run side by side on the 24 GB machine with a few GB of swap. The 110 ns whole-macro run at ss_1v71_m20 was timed first, before the whole-macro rows went back into CI: 31 minutes (1840 CPU seconds) beside two other whole-macro runs and a few short benches, on the cells before the controlled cell got its keepers.
+Before the deck's timing was reworked, a 2.5 ns whole-macro run took 993 s for 5,547 points and 29 of its 54 ns came before START; with the new deck, the same interval at tt took 555 s of analysis beside three other runs (`signoff sim`, commit 3451427, older words). The 110 ns run did not get shorter in proportion (2,253 s then, 2,206 to 2,376 s now) because each stage now carries the sampler's input inverters.
 
 ## Layout of the repository
 
