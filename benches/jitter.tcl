@@ -13,18 +13,6 @@ set front_end {
     controlled 3
 }
 
-proc fail {message} {
-    puts stderr "jitter.tcl: $message"
-    exit 1
-}
-
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set; run this through signoff"
-    }
-    return $::env($name)
-}
-
 # one "record NAME values" line of the log, present exactly once
 proc jitter_record {text name count} {
     set found {}

@@ -1,3 +1,16 @@
+# a command bench's failure, named after its script, and the settings signoff gives it
+proc fail {message} {
+    puts stderr "[file tail $::argv0]: $message"
+    exit 1
+}
+
+proc require_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set; run this through signoff"
+    }
+    return $::env($name)
+}
+
 # trim words file: one "trimK WORD" line per channel, # comments
 proc trim_words {path} {
     if {![file readable $path]} {error "no trim words at $path"}

@@ -2,18 +2,6 @@ set root [pwd]
 source [file join $root benches measure.tcl]
 source [file join $root benches kit_bins.tcl]
 
-proc fail {message} {
-    puts stderr "run.tcl: $message"
-    exit 1
-}
-
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set; run this through signoff"
-    }
-    return $::env($name)
-}
-
 proc read_file {path} {
     set handle [open $path]
     set text [read $handle]

@@ -2,6 +2,8 @@
 # raw count) under # comments, and ends with "# end of N conversions", so that a file
 # cut short is told from a whole one.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure.tcl]
+
 proc trim::write_codes {path records title} {
     set out [open $path.new w]
     puts $out "# $title"
@@ -75,16 +77,7 @@ proc trim::fit_increment {records channel words {width_ps 4.0}} {
         error "channel $channel: [llength $distinct] levels bracketed within $width_ps ps at words $words, and a fit needs two"
     }
     set n [llength $levels]
-    set sum_x 0.0; set sum_y 0.0; set sum_xx 0.0; set sum_xy 0.0
-    foreach level $levels {
-        lassign $level x y
-        set sum_x [expr {$sum_x + $x}]
-        set sum_y [expr {$sum_y + $y}]
-        set sum_xx [expr {$sum_xx + $x * $x}]
-        set sum_xy [expr {$sum_xy + $x * $y}]
-    }
-    set slope [expr {($n * $sum_xy - $sum_x * $sum_y) / ($n * $sum_xx - $sum_x * $sum_x)}]
-    set offset [expr {($sum_y - $slope * $sum_x) / $n}]
+    lassign [fit_line $levels] slope offset
     set increment [expr {-$slope}]
     lassign $increment_range low high
     if {$increment < $low || $increment > $high} {

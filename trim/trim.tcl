@@ -4,18 +4,6 @@ source [file join $root benches kit_bins.tcl]
 source [file join $root trim search.tcl]
 source [file join $root trim codes.tcl]
 
-proc fail {message} {
-    puts stderr "trim.tcl: $message"
-    exit 1
-}
-
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set; run this through signoff (make trim CORNER=name)"
-    }
-    return $::env($name)
-}
-
 # timing of benches/trim.sp: the CLK edge that selects START, and the end of a run
 set edge_ns 13.025
 set end_ns 30.0
