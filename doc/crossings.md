@@ -12,7 +12,7 @@ No trim exists at a crossing, so the arrival bench runs on the words of the corn
 | ff_1v89_m20 | ff, 1.89 V, -20 C, low | 131.78, 0.163, 0.84 and 1.76 | 126, 2.37, 52.1 and 1.3 | 9.64 | 0 / 1 | fails: 120 ps sits at the top of the string, step 2.37 % |
 | ff_1v89_85_rc_high | ff, 1.89 V, 85 C, high | 92.28, 0.074, 0.94 and 1.93 | 52, 0.32, 35.2 and 48.1 | 9.90 | 0 / 1 | trims |
 
-Raw Omega is the selector bench's figure before phi is taken off; at tt on the same cells it reads 10.0 LSB, and Omega less phi 7.3 LSB.
+Raw Omega is the figure of the standalone selector bench of that commit, before phi is taken off; at tt on the same cells it read 10.0 LSB, and Omega less phi 7.3 LSB. The selector deck now runs inside the arrival bench, which prints Omega less phi, so `make crossings` reads Omega from the arrival runs as the sign-off does; the table's figures are from the runs of commit 5e0e786 and were not made again.
 
 The string's taps are shaped finely around the codes that trim the three sign-off corners, and coarsely elsewhere. Three crossings need codes where the taps are coarse (6, 17 and 126), so a trim there would leave 0.35 to 1.2 % of D as residual against the 0.2 % row, and at ff_1v89_m20 the code for 120 ps lies one step from the end of the string. The string is not mended yet: the crossings stand in `signoff/pending` with these figures. The selector bench at ss_1v71_85 found no rising FF1 output in its window, while the arrival bench at the same crossing launched both lines through the same selector, so the bench's event placement is the first suspect; it is not diagnosed yet and is listed too.
 
