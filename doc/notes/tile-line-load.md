@@ -18,6 +18,6 @@ Two steps were tried and dropped: columns on a 1.2 um grid (sy0 10.9 fF, longer 
 
 With the last drawing, D at that vctrl is 196 ps a stage against 106 ps on the schematic. The slow line node carries about 10 fF of its own (estimated from the stage delays with and without wire), so the 11.5 fF of drawn wire on it doubles the stage; the fast node carries about 7.6 fF and gets 10.7 fF. The lines, the trim span and the words were sized for 1.5 fF.
 
-With the extracted tile in every stage, the spread bench at tt (`signoff sim signoff/aldvern.toml spread --corner tt`, 6.8 min) reads a fixed stage of 118.3 ps against 60.8 ps on the schematic with its estimated loads, and D of 192.0 ps at VCTRL 1.000 V against 106.8 ps; D reaches 120 ps at VCTRL 1.165 V against 0.977 V. The macro's own mismatch bench (benches/mismatch.sp, `signoff sim signoff/aldvern.toml mismatch --corner tt`) reads stage_sigma 7.27 ps against 3.0 ps (5.86 and 5.15 ps in channels 1 and 2): the longer stages carry proportionally more mismatch.
+With the extracted tile in every stage (commit 7d55509, which gave the tile its layout key in aldvern.toml), the spread bench at tt (`signoff sim signoff/aldvern.toml spread --corner tt`, 6.8 min) reads a fixed stage of 118.3 ps against 60.8 ps on the schematic with its estimated loads, and D of 192.0 ps at VCTRL 1.000 V against 106.8 ps; D reaches 120 ps at VCTRL 1.165 V against 0.977 V. The macro's own mismatch bench (benches/mismatch.sp, `signoff sim signoff/aldvern.toml mismatch --corner tt`) reads stage_sigma 7.27 ps against 3.0 ps (5.86 and 5.15 ps in channels 1 and 2): the longer stages carry proportionally more mismatch.
 
 What remains is not a matter of tracks: a stage still crosses about 20 um of metal 4 and 13 um of metal 3, and most terminals have their own metal-2 column across the track channel. Reaching a few fF needs the controlled and fixed cells drawn by hand with shared diffusion and local-interconnect wiring and a shorter tile, or cells sized for the drawn load and the trim span set again from the extracted tile.
