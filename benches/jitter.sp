@@ -45,19 +45,19 @@ xfirst_fast2 lf2 lfb2 f2_0 fb2_0 vdd 0 fixed_cell
 xstage1 s0_0 sb0_0 s0_1 sb0_1 f0_0 fb0_0 f0_1 fb0_1 q0_1
 + s1_0 sb1_0 s1_1 sb1_1 f1_0 fb1_0 f1_1 fb1_1 q1_1
 + s2_0 sb2_0 s2_1 sb2_1 f2_0 fb2_0 f2_1 fb2_1 q2_1
-+ vctrl vctrlp vctrl1 vctrlp1 vctrl2 vctrlp2 vdd 0 stage
++ vctrl vctrlp vctrl1 vctrlp1 vctrl2 vctrlp2 vdd 0 tile
 xstage2 s0_1 sb0_1 s0_2 sb0_2 f0_1 fb0_1 f0_2 fb0_2 q0_2
 + s1_1 sb1_1 s1_2 sb1_2 f1_1 fb1_1 f1_2 fb1_2 q1_2
 + s2_1 sb2_1 s2_2 sb2_2 f2_1 fb2_1 f2_2 fb2_2 q2_2
-+ vctrl vctrlp vctrl1 vctrlp1 vctrl2 vctrlp2 vdd 0 stage
++ vctrl vctrlp vctrl1 vctrlp1 vctrl2 vctrlp2 vdd 0 tile
 xstage3 s0_2 sb0_2 s0_3 sb0_3 f0_2 fb0_2 f0_3 fb0_3 q0_3
 + s1_2 sb1_2 s1_3 sb1_3 f1_2 fb1_2 f1_3 fb1_3 q1_3
 + s2_2 sb2_2 s2_3 sb2_3 f2_2 fb2_2 f2_3 fb2_3 q2_3
-+ vctrl vctrlp vctrl1 vctrlp1 vctrl2 vctrlp2 vdd 0 stage
++ vctrl vctrlp vctrl1 vctrlp1 vctrl2 vctrlp2 vdd 0 tile
 xstage4 s0_3 sb0_3 s0_4 sb0_4 f0_3 fb0_3 f0_4 fb0_4 q0_4
 + s1_3 sb1_3 s1_4 sb1_4 f1_3 fb1_3 f1_4 fb1_4 q1_4
 + s2_3 sb2_3 s2_4 sb2_4 f2_3 fb2_3 f2_4 fb2_4 q2_4
-+ vctrl vctrlp vctrl1 vctrlp1 vctrl2 vctrlp2 vdd 0 stage
++ vctrl vctrlp vctrl1 vctrlp1 vctrl2 vctrlp2 vdd 0 tile
 
 * a tile with channel 0 held at its trip points by feedback from each
 * output to the input of its own half, through noiseless bench resistors
@@ -65,11 +65,11 @@ xstage4 s0_3 sb0_3 s0_4 sb0_4 f0_3 fb0_3 f0_4 fb0_4 q0_4
 xtrip trip_slow_b trip_slow ts ts_b trip_fast_b trip_fast tf tf_b tq0
 + 0 vdd t1 t1_b 0 vdd u1 u1_b tq1
 + 0 vdd t2 t2_b 0 vdd u2 u2_b tq2
-+ vctrl vctrlp vctrl1 vctrlp1 vctrl2 vctrlp2 vdd 0 stage
++ vctrl vctrlp vctrl1 vctrlp1 vctrl2 vctrlp2 vdd 0 tile
 xtrip_load ts ts_b ls ls_b tf tf_b lf lf_b lq0
 + t1 t1_b l1 l1_b u1 u1_b m1 m1_b lq1
 + t2 t2_b l2 l2_b u2 u2_b m2 m2_b lq2
-+ vctrl vctrlp vctrl1 vctrlp1 vctrl2 vctrlp2 vdd 0 stage
++ vctrl vctrlp vctrl1 vctrlp1 vctrl2 vctrlp2 vdd 0 tile
 rtrip_slow ts trip_slow 1g noisy=0
 rtrip_slow_b ts_b trip_slow_b 1g noisy=0
 rtrip_fast tf trip_fast 1g noisy=0

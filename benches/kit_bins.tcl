@@ -84,12 +84,14 @@ proc kit_sizes {files} {
     foreach path $files {
         foreach statement [spice_statements [file_text $path]] {
             set line [statement_text $statement]
+            # ngspice keeps the first definition of a subcircuit and ignores a later one, as
+            # the schematic tile after the extracted one that signoff puts first
             if {[regexp {^\s*\.subckt\s+(\S+)} $line -> name]} {
-                set current $name
-                dict set calls $current {}
+                set current [expr {[dict exists $calls $name] ? " ignored" : $name}]
+                if {$current ne " ignored"} {dict set calls $current {}}
             } elseif {[regexp {^\s*\.ends} $line]} {
                 set current ""
-            } elseif {[regexp {^\s*x} $line]} {
+            } elseif {[regexp {^\s*x} $line] && $current ne " ignored"} {
                 dict lappend calls $current $line
             }
         }

@@ -31,31 +31,31 @@ cmirror vctrlp vdd 5p
 * The ninth tile is the load of the eighth, and only tiles 2 to 8 are timed.
 xtile1 slow0 slow_b0 slow1 slow_b1 fast0 fast_b0 fast1 fast_b1 q0_1 vss vdd rest_s1_1 rest_sb1_1 vss vdd rest_f1_1
 + rest_fb1_1 q1_1 vss vdd rest_s2_1 rest_sb2_1 vss vdd rest_f2_1 rest_fb2_1 q2_1 vctrl vctrlp vctrl vctrlp vctrl vctrlp
-+ vdd vss stage
++ vdd vss tile
 xtile2 slow1 slow_b1 slow2 slow_b2 fast1 fast_b1 fast2 fast_b2 q0_2 rest_s1_1 rest_sb1_1 rest_s1_2 rest_sb1_2 rest_f1_1
 + rest_fb1_1 rest_f1_2 rest_fb1_2 q1_2 rest_s2_1 rest_sb2_1 rest_s2_2 rest_sb2_2 rest_f2_1 rest_fb2_1 rest_f2_2
-+ rest_fb2_2 q2_2 vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd vss stage
++ rest_fb2_2 q2_2 vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd vss tile
 xtile3 slow2 slow_b2 slow3 slow_b3 fast2 fast_b2 fast3 fast_b3 q0_3 rest_s1_2 rest_sb1_2 rest_s1_3 rest_sb1_3 rest_f1_2
 + rest_fb1_2 rest_f1_3 rest_fb1_3 q1_3 rest_s2_2 rest_sb2_2 rest_s2_3 rest_sb2_3 rest_f2_2 rest_fb2_2 rest_f2_3
-+ rest_fb2_3 q2_3 vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd vss stage
++ rest_fb2_3 q2_3 vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd vss tile
 xtile4 slow3 slow_b3 slow4 slow_b4 fast3 fast_b3 fast4 fast_b4 q0_4 rest_s1_3 rest_sb1_3 rest_s1_4 rest_sb1_4 rest_f1_3
 + rest_fb1_3 rest_f1_4 rest_fb1_4 q1_4 rest_s2_3 rest_sb2_3 rest_s2_4 rest_sb2_4 rest_f2_3 rest_fb2_3 rest_f2_4
-+ rest_fb2_4 q2_4 vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd vss stage
++ rest_fb2_4 q2_4 vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd vss tile
 xtile5 slow4 slow_b4 slow5 slow_b5 fast4 fast_b4 fast5 fast_b5 q0_5 rest_s1_4 rest_sb1_4 rest_s1_5 rest_sb1_5 rest_f1_4
 + rest_fb1_4 rest_f1_5 rest_fb1_5 q1_5 rest_s2_4 rest_sb2_4 rest_s2_5 rest_sb2_5 rest_f2_4 rest_fb2_4 rest_f2_5
-+ rest_fb2_5 q2_5 vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd vss stage
++ rest_fb2_5 q2_5 vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd vss tile
 xtile6 slow5 slow_b5 slow6 slow_b6 fast5 fast_b5 fast6 fast_b6 q0_6 rest_s1_5 rest_sb1_5 rest_s1_6 rest_sb1_6 rest_f1_5
 + rest_fb1_5 rest_f1_6 rest_fb1_6 q1_6 rest_s2_5 rest_sb2_5 rest_s2_6 rest_sb2_6 rest_f2_5 rest_fb2_5 rest_f2_6
-+ rest_fb2_6 q2_6 vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd vss stage
++ rest_fb2_6 q2_6 vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd vss tile
 xtile7 slow6 slow_b6 slow7 slow_b7 fast6 fast_b6 fast7 fast_b7 q0_7 rest_s1_6 rest_sb1_6 rest_s1_7 rest_sb1_7 rest_f1_6
 + rest_fb1_6 rest_f1_7 rest_fb1_7 q1_7 rest_s2_6 rest_sb2_6 rest_s2_7 rest_sb2_7 rest_f2_6 rest_fb2_6 rest_f2_7
-+ rest_fb2_7 q2_7 vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd vss stage
++ rest_fb2_7 q2_7 vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd vss tile
 xtile8 slow7 slow_b7 slow8 slow_b8 fast7 fast_b7 fast8 fast_b8 q0_8 rest_s1_7 rest_sb1_7 rest_s1_8 rest_sb1_8 rest_f1_7
 + rest_fb1_7 rest_f1_8 rest_fb1_8 q1_8 rest_s2_7 rest_sb2_7 rest_s2_8 rest_sb2_8 rest_f2_7 rest_fb2_7 rest_f2_8
-+ rest_fb2_8 q2_8 vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd vss stage
++ rest_fb2_8 q2_8 vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd vss tile
 xtile9 slow8 slow_b8 slow9 slow_b9 fast8 fast_b8 fast9 fast_b9 q0_9 rest_s1_8 rest_sb1_8 rest_s1_9 rest_sb1_9 rest_f1_8
 + rest_fb1_8 rest_f1_9 rest_fb1_9 q1_9 rest_s2_8 rest_sb2_8 rest_s2_9 rest_sb2_9 rest_f2_8 rest_fb2_8 rest_f2_9
-+ rest_fb2_9 q2_9 vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd vss stage
++ rest_fb2_9 q2_9 vctrl vctrlp vctrl vctrlp vctrl vctrlp vdd vss tile
 
 .control
 set num_threads=1

@@ -19,32 +19,37 @@ set strip_gap 6.0
 # a line's two risers share an x. Nets on one track must stand 0.68 um apart in
 # this placement; moving a device means checking the table again.
 set tracks {
-    {sab sa fab fa x} {vctrl sp2 ct yn} {sp1 d q} {dt} {syb fyb} {vctrlp c} {sy fy qb}
+    {sn1 sab sa fa} {vctrl fab qb} {d} {dt} {ct} {sn2 sp2 x} {sp1 c} {vctrlp yn} {sy fyb q} {syb fy}
 }
 set prow_edge [expr {$first_track + $track_pitch * ([llength $tracks] - 1) + 1.1}]
 set height [expr {$prow_edge + 7.2}]
 
-# devices: name width length left gate right. The 10 um starving pfets are
-# drawn as two 5 um devices in parallel.
+# devices: name width length left gate right. The starving devices are drawn
+# as 5 um fingers in parallel, four for a 20 um pfet and two for a 10 um
+# nfet, since a row holds about 5 um.
 set prow {
-    {slow_p1a 5 1 vdd vctrlp sp1}
+    {slow_p1a 5 1 sp1 vctrlp vdd}
     {slow_p1b 5 1 vdd vctrlp sp1}
+    {slow_p1c 5 1 sp1 vctrlp vdd}
+    {slow_p1d 5 1 vdd vctrlp sp1}
     {slow_p2 2 0.15 sp1 sab sy}
     {slow_p10 0.42 0.15 sy syb kp1}
-    {slow_p9 1.68 1 kp1 vctrlp vdd}
+    {slow_p9 3.36 1 kp1 vctrlp vdd}
     {data_twin_p 0.84 0.15 vdd sy dt}
     {data_buffer_p 0.84 0.15 vdd syb d}
-    {slow_p13 1.68 1 vdd vctrlp kp2}
+    {slow_p13 3.36 1 vdd vctrlp kp2}
     {slow_p14 0.42 0.15 kp2 sy syb}
     {slow_p6 2 0.15 syb sa sp2}
     {slow_p5a 5 1 sp2 vctrlp vdd}
-    {slow_p5b 5 1 sp2 vctrlp vdd}
-    {fast_p1 1.68 0.15 vdd fab fy}
-    {fast_p5 0.42 0.15 fy fyb vdd}
+    {slow_p5b 5 1 vdd vctrlp sp2}
+    {slow_p5c 5 1 sp2 vctrlp vdd}
+    {slow_p5d 5 1 vdd vctrlp sp2}
+    {fast_p1 3.36 0.15 vdd fab fy}
+    {fast_p5 0.84 0.15 fy fyb vdd}
     {clock_twin_p 1.68 0.15 vdd fy ct}
     {clock_buffer_p 1.68 0.15 vdd fyb c}
-    {fast_p7 0.42 0.15 vdd fy fyb}
-    {fast_p3 1.68 0.15 fyb fa vdd}
+    {fast_p7 0.84 0.15 vdd fy fyb}
+    {fast_p3 3.36 0.15 fyb fa vdd}
     {data_dummy_p 0.84 0.15 vdd dt vdd}
     {clock_dummy_p1 0.84 0.15 vdd ct vdd}
     {clock_dummy_p2 0.84 0.15 vdd ct vdd}
@@ -56,22 +61,24 @@ set prow {
     {sample_p10 0.84 0.15 vdd qb q}
 }
 set nrow {
-    {slow_n4 5 1 vss vctrl sn1}
+    {slow_n4a 5 1 sn1 vctrl vss}
+    {slow_n4b 5 1 vss vctrl sn1}
     {slow_n3 2.52 0.3 sn1 sab sy}
     {slow_n11 0.42 0.15 sy syb kn1}
-    {slow_n12 0.84 1 kn1 vctrl vss}
+    {slow_n12 1.68 1 kn1 vctrl vss}
     {data_twin_n 0.42 0.15 vss sy dt}
     {data_buffer_n 0.42 0.15 vss syb d}
-    {slow_n16 0.84 1 vss vctrl kn2}
+    {slow_n16 1.68 1 vss vctrl kn2}
     {slow_n15 0.42 0.15 kn2 sy syb}
     {slow_n7 2.52 0.3 syb sa sn2}
-    {slow_n8 5 1 sn2 vctrl vss}
-    {fast_n2 0.84 0.15 vss fab fy}
-    {fast_n6 0.42 0.15 fy fyb vss}
+    {slow_n8a 5 1 sn2 vctrl vss}
+    {slow_n8b 5 1 vss vctrl sn2}
+    {fast_n2 1.68 0.15 vss fab fy}
+    {fast_n6 0.84 0.15 fy fyb vss}
     {clock_twin_n 0.84 0.15 vss fy ct}
     {clock_buffer_n 0.84 0.15 vss fyb c}
-    {fast_n8 0.42 0.15 vss fy fyb}
-    {fast_n4 0.84 0.15 fyb fa vss}
+    {fast_n8 0.84 0.15 vss fy fyb}
+    {fast_n4 1.68 0.15 fyb fa vss}
     {data_dummy_n 0.42 0.15 vss dt vss}
     {clock_dummy_n1 0.84 0.15 vss ct vss}
     {clock_dummy_n2 0.84 0.15 vss ct vss}
@@ -87,7 +94,7 @@ set nrow {
 # metal-4 risers: each line at the gate of its input device, the control
 # voltages through the whole tile at a starving gate
 set lines {sa {sy slow_n7} sab {syb slow_p2} fa {fy fast_n4} fab {fyb fast_p1}}
-set risers {vctrl slow_n8 vctrlp slow_p1a}
+set risers {vctrl slow_n8a vctrlp slow_p1a}
 
 # Coordinates are local to a row: x from the strip's left edge, y from the row
 # edge, diffusion below it and the gate contact above. The pfet row is mirrored.

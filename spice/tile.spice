@@ -60,29 +60,3 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
-
-* One chain stage as the schematic benches simulate it: the tile and an estimate of its wires to
-* the next tile, 10 um of metal 1. The drawn tile puts 10.7 to 11.5 fF on these nodes
-* (doc/notes/tile-line-load.md); the estimate stays until the cells are sized for that load, and
-* goes once the extracted tile is simulated in its place.
-.subckt stage sa0 sab0 sy0 syb0 fa0 fab0 fy0 fyb0 q0
-+ sa1 sab1 sy1 syb1 fa1 fab1 fy1 fyb1 q1
-+ sa2 sab2 sy2 syb2 fa2 fab2 fy2 fyb2 q2
-+ vctrl0 vctrlp0 vctrl1 vctrlp1 vctrl2 vctrlp2 vdd vss
-xtile sa0 sab0 sy0 syb0 fa0 fab0 fy0 fyb0 q0
-+ sa1 sab1 sy1 syb1 fa1 fab1 fy1 fyb1 q1
-+ sa2 sab2 sy2 syb2 fa2 fab2 fy2 fyb2 q2
-+ vctrl0 vctrlp0 vctrl1 vctrlp1 vctrl2 vctrlp2 vdd vss tile
-cwire_sy0 sy0 vss 1.5f
-cwire_syb0 syb0 vss 1.5f
-cwire_fy0 fy0 vss 1.5f
-cwire_fyb0 fyb0 vss 1.5f
-cwire_sy1 sy1 vss 1.5f
-cwire_syb1 syb1 vss 1.5f
-cwire_fy1 fy1 vss 1.5f
-cwire_fyb1 fyb1 vss 1.5f
-cwire_sy2 sy2 vss 1.5f
-cwire_syb2 syb2 vss 1.5f
-cwire_fy2 fy2 vss 1.5f
-cwire_fyb2 fyb2 vss 1.5f
-.ends

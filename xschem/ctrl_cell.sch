@@ -12,7 +12,7 @@ C {ipin.sym} -300 -280 0 0 {name=p5 lab=vctrl}
 C {ipin.sym} -300 -250 0 0 {name=p6 lab=vctrlp}
 C {iopin.sym} -300 -220 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 -190 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=10.0 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=vctrlp}
 C {lab_pin.sym} 20 -200 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=sp1}
@@ -30,13 +30,13 @@ C {lab_pin.sym} 20 0 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l11 lab=y}
 C {lab_pin.sym} 20 30 0 0 {name=l12 lab=sn1}
 T {W 2.52 L 0.3: its gate follows a slow starved edge, so its threshold sets the delay} 30 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M4 W=5.0 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M4 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l13 lab=vctrl}
 C {lab_pin.sym} 20 100 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 20 70 0 0 {name=l15 lab=sn1}
 C {lab_pin.sym} 20 130 0 0 {name=l16 lab=vss}
 T {5.0: D = 120 ps near vctrl 0.98 V at tt under the keeper load} 30 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M5 W=10.0 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M5 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l17 lab=vctrlp}
 C {lab_pin.sym} 420 -200 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 420 -170 0 0 {name=l19 lab=sp2}
@@ -51,13 +51,13 @@ C {lab_pin.sym} 380 0 0 0 {name=l25 lab=a}
 C {lab_pin.sym} 420 0 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 420 -30 0 0 {name=l27 lab=yb}
 C {lab_pin.sym} 420 30 0 0 {name=l28 lab=sn2}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M8 W=5.0 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M8 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 100 0 0 {name=l29 lab=vctrl}
 C {lab_pin.sym} 420 100 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 420 70 0 0 {name=l31 lab=sn2}
 C {lab_pin.sym} 420 130 0 0 {name=l32 lab=vss}
 T {starved keepers tie y to yb, so a skew between the wires dies out within a few stages} 800 -280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M9 W=1.68 L=1 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M9 W=3.36 L=1 nf=1 mult=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -200 0 0 {name=l33 lab=vctrlp}
 C {lab_pin.sym} 820 -200 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 820 -170 0 0 {name=l35 lab=kp1}
@@ -73,13 +73,13 @@ C {lab_pin.sym} 780 0 0 0 {name=l41 lab=yb}
 C {lab_pin.sym} 820 0 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 820 -30 0 0 {name=l43 lab=y}
 C {lab_pin.sym} 820 30 0 0 {name=l44 lab=kn1}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M12 W=0.84 L=1 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M12 W=1.68 L=1 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 100 0 0 {name=l45 lab=vctrl}
 C {lab_pin.sym} 820 100 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 820 70 0 0 {name=l47 lab=kn1}
 C {lab_pin.sym} 820 130 0 0 {name=l48 lab=vss}
 T {one starving device per keeper: a shared one would join y to yb through two keepers} 830 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M13 W=1.68 L=1 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M13 W=3.36 L=1 nf=1 mult=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 -200 0 0 {name=l49 lab=vctrlp}
 C {lab_pin.sym} 1220 -200 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 1220 -170 0 0 {name=l51 lab=kp2}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 1180 0 0 0 {name=l57 lab=y}
 C {lab_pin.sym} 1220 0 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 1220 -30 0 0 {name=l59 lab=yb}
 C {lab_pin.sym} 1220 30 0 0 {name=l60 lab=kn2}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M16 W=0.84 L=1 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M16 W=1.68 L=1 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 100 0 0 {name=l61 lab=vctrl}
 C {lab_pin.sym} 1220 100 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 1220 70 0 0 {name=l63 lab=kn2}

@@ -56,6 +56,17 @@ test sizes-reached {only subcircuits the top level reaches count} -body {
     } \n]] {}]
 } -result {sky130_fd_pr__nfet_01v8 {{0.15 0.5 1.0}}}
 
+test sizes-first-definition {a later definition of a subcircuit is ignored, as ngspice does} -body {
+    kit_sizes [netlist_files [deck [join {
+        ".subckt inverter a y"
+        "xn y a 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15"
+        ".ends"
+        ".subckt inverter a y"
+        "xn y a 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15"
+        ".ends"
+    } \n]] {}]
+} -result {sky130_fd_pr__nfet_01v8 {{0.15 0.5 1.0}}}
+
 test sizes-expression {a size given as an expression keeps every bin} -body {
     kit_sizes [netlist_files [deck [join {
         ".subckt inverter a y wide=1"
