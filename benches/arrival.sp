@@ -51,7 +51,7 @@ save v(xdut.s2_1) v(xdut.s2_2) v(xdut.s2_3) v(xdut.s2_4) v(xdut.s2_5) v(xdut.s2_
 save v(xdut.s2_19) v(xdut.s2_20) v(xdut.s2_21) v(xdut.s2_22) v(xdut.s2_23) v(xdut.s2_24) v(xdut.s2_25) v(xdut.s2_26) v(xdut.s2_27) v(xdut.s2_28) v(xdut.s2_29) v(xdut.s2_30) v(xdut.s2_31) v(xdut.s2_32) v(xdut.s2_33) v(xdut.s2_34) v(xdut.s2_35) v(xdut.s2_36)
 save v(xdut.f2_1) v(xdut.f2_2) v(xdut.f2_3) v(xdut.f2_4) v(xdut.f2_5) v(xdut.f2_6) v(xdut.f2_7) v(xdut.f2_8) v(xdut.f2_9) v(xdut.f2_10) v(xdut.f2_11) v(xdut.f2_12) v(xdut.f2_13) v(xdut.f2_14) v(xdut.f2_15) v(xdut.f2_16) v(xdut.f2_17) v(xdut.f2_18)
 save v(xdut.f2_19) v(xdut.f2_20) v(xdut.f2_21) v(xdut.f2_22) v(xdut.f2_23) v(xdut.f2_24) v(xdut.f2_25) v(xdut.f2_26) v(xdut.f2_27) v(xdut.f2_28) v(xdut.f2_29) v(xdut.f2_30) v(xdut.f2_31) v(xdut.f2_32) v(xdut.f2_33) v(xdut.f2_34) v(xdut.f2_35) v(xdut.f2_36)
-tran 5p 14n 0 20p
+tran 5p 16n 0 20p
 let half = 0.5*v(vdd)[0]
 meas tran slow_launch when v(xdut.xfront.slow_y)=$&half rise=1
 meas tran fast_launch when v(xdut.xfront.fast_y)=$&half rise=1

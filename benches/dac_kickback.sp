@@ -1,6 +1,8 @@
 control voltage kickback of the trim DAC over repeated conversions
 
-.param wire_cap=2f
+* extracted wire of a slow line node in the drawn tile: 11.1 fF at the output and
+* 3.8 fF at the next tile's input
+.param wire_cap=15f
 .param period=200n
 .csparam half={vdd/2}
 .csparam supply={vdd}
@@ -29,43 +31,43 @@ cyb yb vss {wire_cap}
 * 36 sampled stages and a dummy end stage
 .subckt line in in_b y0 y36 vctrl vctrlp vdd vss
 xalign in in_b y0 yb0 vdd vss fixed_cell
-x1 y0 yb0 y1 yb1 vctrl vctrlp vdd vss tile
-x2 y1 yb1 y2 yb2 vctrl vctrlp vdd vss tile
-x3 y2 yb2 y3 yb3 vctrl vctrlp vdd vss tile
-x4 y3 yb3 y4 yb4 vctrl vctrlp vdd vss tile
-x5 y4 yb4 y5 yb5 vctrl vctrlp vdd vss tile
-x6 y5 yb5 y6 yb6 vctrl vctrlp vdd vss tile
-x7 y6 yb6 y7 yb7 vctrl vctrlp vdd vss tile
-x8 y7 yb7 y8 yb8 vctrl vctrlp vdd vss tile
-x9 y8 yb8 y9 yb9 vctrl vctrlp vdd vss tile
-x10 y9 yb9 y10 yb10 vctrl vctrlp vdd vss tile
-x11 y10 yb10 y11 yb11 vctrl vctrlp vdd vss tile
-x12 y11 yb11 y12 yb12 vctrl vctrlp vdd vss tile
-x13 y12 yb12 y13 yb13 vctrl vctrlp vdd vss tile
-x14 y13 yb13 y14 yb14 vctrl vctrlp vdd vss tile
-x15 y14 yb14 y15 yb15 vctrl vctrlp vdd vss tile
-x16 y15 yb15 y16 yb16 vctrl vctrlp vdd vss tile
-x17 y16 yb16 y17 yb17 vctrl vctrlp vdd vss tile
-x18 y17 yb17 y18 yb18 vctrl vctrlp vdd vss tile
-x19 y18 yb18 y19 yb19 vctrl vctrlp vdd vss tile
-x20 y19 yb19 y20 yb20 vctrl vctrlp vdd vss tile
-x21 y20 yb20 y21 yb21 vctrl vctrlp vdd vss tile
-x22 y21 yb21 y22 yb22 vctrl vctrlp vdd vss tile
-x23 y22 yb22 y23 yb23 vctrl vctrlp vdd vss tile
-x24 y23 yb23 y24 yb24 vctrl vctrlp vdd vss tile
-x25 y24 yb24 y25 yb25 vctrl vctrlp vdd vss tile
-x26 y25 yb25 y26 yb26 vctrl vctrlp vdd vss tile
-x27 y26 yb26 y27 yb27 vctrl vctrlp vdd vss tile
-x28 y27 yb27 y28 yb28 vctrl vctrlp vdd vss tile
-x29 y28 yb28 y29 yb29 vctrl vctrlp vdd vss tile
-x30 y29 yb29 y30 yb30 vctrl vctrlp vdd vss tile
-x31 y30 yb30 y31 yb31 vctrl vctrlp vdd vss tile
-x32 y31 yb31 y32 yb32 vctrl vctrlp vdd vss tile
-x33 y32 yb32 y33 yb33 vctrl vctrlp vdd vss tile
-x34 y33 yb33 y34 yb34 vctrl vctrlp vdd vss tile
-x35 y34 yb34 y35 yb35 vctrl vctrlp vdd vss tile
-x36 y35 yb35 y36 yb36 vctrl vctrlp vdd vss tile
-xend y36 yb36 y37 yb37 vctrl vctrlp vdd vss tile
+x1 y0 yb0 y1 yb1 vctrl vctrlp vdd vss stage
+x2 y1 yb1 y2 yb2 vctrl vctrlp vdd vss stage
+x3 y2 yb2 y3 yb3 vctrl vctrlp vdd vss stage
+x4 y3 yb3 y4 yb4 vctrl vctrlp vdd vss stage
+x5 y4 yb4 y5 yb5 vctrl vctrlp vdd vss stage
+x6 y5 yb5 y6 yb6 vctrl vctrlp vdd vss stage
+x7 y6 yb6 y7 yb7 vctrl vctrlp vdd vss stage
+x8 y7 yb7 y8 yb8 vctrl vctrlp vdd vss stage
+x9 y8 yb8 y9 yb9 vctrl vctrlp vdd vss stage
+x10 y9 yb9 y10 yb10 vctrl vctrlp vdd vss stage
+x11 y10 yb10 y11 yb11 vctrl vctrlp vdd vss stage
+x12 y11 yb11 y12 yb12 vctrl vctrlp vdd vss stage
+x13 y12 yb12 y13 yb13 vctrl vctrlp vdd vss stage
+x14 y13 yb13 y14 yb14 vctrl vctrlp vdd vss stage
+x15 y14 yb14 y15 yb15 vctrl vctrlp vdd vss stage
+x16 y15 yb15 y16 yb16 vctrl vctrlp vdd vss stage
+x17 y16 yb16 y17 yb17 vctrl vctrlp vdd vss stage
+x18 y17 yb17 y18 yb18 vctrl vctrlp vdd vss stage
+x19 y18 yb18 y19 yb19 vctrl vctrlp vdd vss stage
+x20 y19 yb19 y20 yb20 vctrl vctrlp vdd vss stage
+x21 y20 yb20 y21 yb21 vctrl vctrlp vdd vss stage
+x22 y21 yb21 y22 yb22 vctrl vctrlp vdd vss stage
+x23 y22 yb22 y23 yb23 vctrl vctrlp vdd vss stage
+x24 y23 yb23 y24 yb24 vctrl vctrlp vdd vss stage
+x25 y24 yb24 y25 yb25 vctrl vctrlp vdd vss stage
+x26 y25 yb25 y26 yb26 vctrl vctrlp vdd vss stage
+x27 y26 yb26 y27 yb27 vctrl vctrlp vdd vss stage
+x28 y27 yb27 y28 yb28 vctrl vctrlp vdd vss stage
+x29 y28 yb28 y29 yb29 vctrl vctrlp vdd vss stage
+x30 y29 yb29 y30 yb30 vctrl vctrlp vdd vss stage
+x31 y30 yb30 y31 yb31 vctrl vctrlp vdd vss stage
+x32 y31 yb31 y32 yb32 vctrl vctrlp vdd vss stage
+x33 y32 yb32 y33 yb33 vctrl vctrlp vdd vss stage
+x34 y33 yb33 y34 yb34 vctrl vctrlp vdd vss stage
+x35 y34 yb34 y35 yb35 vctrl vctrlp vdd vss stage
+x36 y35 yb35 y36 yb36 vctrl vctrlp vdd vss stage
+xend y36 yb36 y37 yb37 vctrl vctrlp vdd vss stage
 .ends
 
 * starving gates of 72 controlled cells held still: the pair's and the keepers' as one wide device each

@@ -67,7 +67,7 @@ while run < 2
   if run = 1
     alter @vdd[pwl] = step_v
   end
-  tran 5p 14n 0 20p
+  tran 5p 16n 0 20p
   meas tran slow_launch when v(xdut.xfront.slow_y)=$&half rise=1
   meas tran fast_launch when v(xdut.xfront.fast_y)=$&half rise=1
   let channel = 0

@@ -22,10 +22,16 @@ xdelay3 clkd_2 clkd_2b clkd_5 clkd_5b vctrl0 vctrlp0 vdd vss ctrl_cell
 xrestore clkd_5 clkd_5b clkd_3 clkd_3b vdd vss fixed_cell
 
 * clkd buffer
-* The slow paths carry no copy of this buffer. It adds the part of 2 D, about 60 ps, that two delay
-* cells outside a line do not show, and keeps the rest of Omega within about 15 ps of zero.
-xbuf1p clkd_4n clkd_3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xbuf1n clkd_4n clkd_3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The slow paths carry no copy of this buffer. It adds the part of 2 D that the delay cells outside
+* a line do not show: their nodes carry an estimated 1.5 fF of wire where a line node carries about
+* 15 fF in the drawn tile, so the buffer opens with two small inverters, which put Omega - phi back
+* near the middle of its 5 to 8 LSB.
+xbuf0ap clkd_3n clkd_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbuf0an clkd_3n clkd_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuf0bp clkd_3s clkd_3n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbuf0bn clkd_3s clkd_3n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuf1p clkd_4n clkd_3s vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xbuf1n clkd_4n clkd_3s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbuf2p clkd_4 clkd_4n vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xbuf2n clkd_4 clkd_4n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xclkd_s clkd_4 clkd_s vdd vss clock_driver

@@ -66,7 +66,7 @@ xlow y_lower y s6_b s6 vdd vss tap_switch
 xhigh y_upper y s6 s6_b vdd vss tap_switch
 .ends
 
-* replica of the starving pair of ctrl_cell, at 2/5 of its 5 um and 10 um
+* replica of the starving pair of ctrl_cell, at 1/5 of its 10 um and 20 um
 * The pfet is 4.6 um rather than the 4 um of the cell's ratio: that balanced the odd and even stage
 * delays of the first cell, which had no keepers, at D = 120 ps over the three corners, and it was
 * kept when the keepers came, with the trim words found again.

@@ -21,7 +21,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l11 lab=ab}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l13 lab=y}
 C {lab_pin.sym} 20 30 0 0 {name=l14 lab=vss}
-T {sets the fast-line stage delay} 30 -20 0 0 0.2 0.2 {}
+T {sets the fast-line stage delay; twice the first size, for the drawn tile's wires} 30 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M3 W=3.36 L=0.15 nf=1 mult=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -100 0 0 {name=l15 lab=a}
 C {lab_pin.sym} 320 -100 0 0 {name=l16 lab=vdd}
