@@ -25,13 +25,13 @@ set prow_edge [expr {$first_track + $track_pitch * ([llength $tracks] - 1) + 1.1
 set height [expr {$prow_edge + 7.2}]
 
 # devices: name width length left gate right. The starving devices are drawn
-# as 5.075 um fingers in parallel, four for a 20.3 um pfet and two for a 10.15 um
+# as 5.065 um fingers in parallel, four for a 20.26 um pfet and two for a 10.13 um
 # nfet, since a row holds about 5 um.
 set prow {
-    {slow_p1a 5.075 1 sp1 vctrlp vdd}
-    {slow_p1b 5.075 1 vdd vctrlp sp1}
-    {slow_p1c 5.075 1 sp1 vctrlp vdd}
-    {slow_p1d 5.075 1 vdd vctrlp sp1}
+    {slow_p1a 5.065 1 sp1 vctrlp vdd}
+    {slow_p1b 5.065 1 vdd vctrlp sp1}
+    {slow_p1c 5.065 1 sp1 vctrlp vdd}
+    {slow_p1d 5.065 1 vdd vctrlp sp1}
     {slow_p2 2 0.15 sp1 sab sy}
     {slow_p10 0.42 0.15 sy syb kp1}
     {slow_p9 3.36 1 kp1 vctrlp vdd}
@@ -40,10 +40,10 @@ set prow {
     {slow_p13 3.36 1 vdd vctrlp kp2}
     {slow_p14 0.42 0.15 kp2 sy syb}
     {slow_p6 2 0.15 syb sa sp2}
-    {slow_p5a 5.075 1 sp2 vctrlp vdd}
-    {slow_p5b 5.075 1 vdd vctrlp sp2}
-    {slow_p5c 5.075 1 sp2 vctrlp vdd}
-    {slow_p5d 5.075 1 vdd vctrlp sp2}
+    {slow_p5a 5.065 1 sp2 vctrlp vdd}
+    {slow_p5b 5.065 1 vdd vctrlp sp2}
+    {slow_p5c 5.065 1 sp2 vctrlp vdd}
+    {slow_p5d 5.065 1 vdd vctrlp sp2}
     {fast_p1 3.36 0.15 vdd fab fy}
     {fast_p5 0.84 0.15 fy fyb vdd}
     {clock_twin_p 1.68 0.15 vdd fy ct}
@@ -61,8 +61,8 @@ set prow {
     {sample_p10 0.84 0.15 vdd qb q}
 }
 set nrow {
-    {slow_n4a 5.075 1 sn1 vctrl vss}
-    {slow_n4b 5.075 1 vss vctrl sn1}
+    {slow_n4a 5.065 1 sn1 vctrl vss}
+    {slow_n4b 5.065 1 vss vctrl sn1}
     {slow_n3 2.52 0.3 sn1 sab sy}
     {slow_n11 0.42 0.15 sy syb kn1}
     {slow_n12 1.68 1 kn1 vctrl vss}
@@ -71,8 +71,8 @@ set nrow {
     {slow_n16 1.68 1 vss vctrl kn2}
     {slow_n15 0.42 0.15 kn2 sy syb}
     {slow_n7 2.52 0.3 syb sa sn2}
-    {slow_n8a 5.075 1 sn2 vctrl vss}
-    {slow_n8b 5.075 1 vss vctrl sn2}
+    {slow_n8a 5.065 1 sn2 vctrl vss}
+    {slow_n8b 5.065 1 vss vctrl sn2}
     {fast_n2 1.68 0.15 vss fab fy}
     {fast_n6 0.84 0.15 fy fyb vss}
     {clock_twin_n 0.84 0.15 vss fy ct}

@@ -12,7 +12,7 @@ C {ipin.sym} -300 -280 0 0 {name=p5 lab=vctrl}
 C {ipin.sym} -300 -250 0 0 {name=p6 lab=vctrlp}
 C {iopin.sym} -300 -220 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 -190 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=20.3 L=1 nf=1 mult=1 ad=5.887 as=5.887 pd=41.18 ps=41.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=20.26 L=1 nf=1 mult=1 ad=5.8754 as=5.8754 pd=41.1 ps=41.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=vctrlp}
 C {lab_pin.sym} 20 -200 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=sp1}
@@ -30,13 +30,13 @@ C {lab_pin.sym} 20 0 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l11 lab=y}
 C {lab_pin.sym} 20 30 0 0 {name=l12 lab=sn1}
 T {W 2.52 L 0.3: its gate follows a slow starved edge, so its threshold sets the delay} 30 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M4 W=10.15 L=1 nf=1 mult=1 ad=2.9435 as=2.9435 pd=20.88 ps=20.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M4 W=10.13 L=1 nf=1 mult=1 ad=2.9377 as=2.9377 pd=20.84 ps=20.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l13 lab=vctrl}
 C {lab_pin.sym} 20 100 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 20 70 0 0 {name=l15 lab=sn1}
 C {lab_pin.sym} 20 130 0 0 {name=l16 lab=vss}
-T {10.15, drawn as two 5.075 um fingers: D = 120 ps near the top of the trim span at ss_1v71_m20 with the drawn tile's wires on each line node} 30 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M5 W=20.3 L=1 nf=1 mult=1 ad=5.887 as=5.887 pd=41.18 ps=41.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {10.13, drawn as two 5.065 um fingers: D = 120 ps near the top of the trim span at ss_1v71_m20 with the drawn tile's wires on each line node} 30 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M5 W=20.26 L=1 nf=1 mult=1 ad=5.8754 as=5.8754 pd=41.1 ps=41.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l17 lab=vctrlp}
 C {lab_pin.sym} 420 -200 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 420 -170 0 0 {name=l19 lab=sp2}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 380 0 0 0 {name=l25 lab=a}
 C {lab_pin.sym} 420 0 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 420 -30 0 0 {name=l27 lab=yb}
 C {lab_pin.sym} 420 30 0 0 {name=l28 lab=sn2}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M8 W=10.15 L=1 nf=1 mult=1 ad=2.9435 as=2.9435 pd=20.88 ps=20.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M8 W=10.13 L=1 nf=1 mult=1 ad=2.9377 as=2.9377 pd=20.84 ps=20.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 100 0 0 {name=l29 lab=vctrl}
 C {lab_pin.sym} 420 100 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 420 70 0 0 {name=l31 lab=sn2}
