@@ -12,7 +12,7 @@ C {ipin.sym} -300 -280 0 0 {name=p5 lab=vctrl}
 C {ipin.sym} -300 -250 0 0 {name=p6 lab=vctrlp}
 C {iopin.sym} -300 -220 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 -190 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=15.4 L=1 nf=1 mult=1 ad=4.466 as=4.466 pd=31.38 ps=31.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=16.36 L=1 nf=1 mult=1 ad=4.7444 as=4.7444 pd=33.3 ps=33.3 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l9 lab=vctrlp}
 C {lab_pin.sym} 20 -200 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 20 -170 0 0 {name=l11 lab=sp1}
@@ -28,14 +28,14 @@ C {lab_pin.sym} -20 0 0 0 {name=l17 lab=ab}
 C {lab_pin.sym} 20 0 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l19 lab=y}
 C {lab_pin.sym} 20 30 0 0 {name=l20 lab=sn1}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M4 W=7.7 L=1 nf=1 mult=1 ad=2.233 as=2.233 pd=15.98 ps=15.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M4 W=8.18 L=1 nf=1 mult=1 ad=2.3722 as=2.3722 pd=16.94 ps=16.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l21 lab=vctrl}
 C {lab_pin.sym} 20 100 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 20 70 0 0 {name=l23 lab=sn1}
 C {lab_pin.sym} 20 130 0 0 {name=l24 lab=vss}
 T {a third of the line cell's excess on the lighter load of one fixed cell} 30 80 0 0 0.2 0.2 {}
 T {no keepers: a full-rail keeper would outrun the starved current} -300 200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M5 W=15.4 L=1 nf=1 mult=1 ad=4.466 as=4.466 pd=31.38 ps=31.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M5 W=16.36 L=1 nf=1 mult=1 ad=4.7444 as=4.7444 pd=33.3 ps=33.3 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l25 lab=vctrlp}
 C {lab_pin.sym} 420 -200 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 420 -170 0 0 {name=l27 lab=sp2}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 380 0 0 0 {name=l33 lab=a}
 C {lab_pin.sym} 420 0 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 420 -30 0 0 {name=l35 lab=yb}
 C {lab_pin.sym} 420 30 0 0 {name=l36 lab=sn2}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M8 W=7.7 L=1 nf=1 mult=1 ad=2.233 as=2.233 pd=15.98 ps=15.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M8 W=8.18 L=1 nf=1 mult=1 ad=2.3722 as=2.3722 pd=16.94 ps=16.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 100 0 0 {name=l37 lab=vctrl}
 C {lab_pin.sym} 420 100 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 420 70 0 0 {name=l39 lab=sn2}

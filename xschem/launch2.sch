@@ -12,7 +12,7 @@ C {ipin.sym} -300 -280 0 0 {name=p5 lab=vctrl}
 C {ipin.sym} -300 -250 0 0 {name=p6 lab=vctrlp}
 C {iopin.sym} -300 -220 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 -190 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=12.05 L=1 nf=1 mult=1 ad=3.4945 as=3.4945 pd=24.68 ps=24.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=11.94 L=1 nf=1 mult=1 ad=3.4626 as=3.4626 pd=24.46 ps=24.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l9 lab=vctrlp}
 C {lab_pin.sym} 20 -200 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 20 -170 0 0 {name=l11 lab=sp1}
@@ -28,14 +28,14 @@ C {lab_pin.sym} -20 0 0 0 {name=l17 lab=ab}
 C {lab_pin.sym} 20 0 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l19 lab=y}
 C {lab_pin.sym} 20 30 0 0 {name=l20 lab=sn1}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M4 W=6.03 L=1 nf=1 mult=1 ad=1.7487 as=1.7487 pd=12.64 ps=12.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M4 W=5.97 L=1 nf=1 mult=1 ad=1.7313 as=1.7313 pd=12.52 ps=12.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l21 lab=vctrl}
 C {lab_pin.sym} 20 100 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 20 70 0 0 {name=l23 lab=sn1}
 C {lab_pin.sym} 20 130 0 0 {name=l24 lab=vss}
 T {narrower than the line cell, for two thirds of its excess on a lighter load} 30 80 0 0 0.2 0.2 {}
 T {no keepers: a full-rail keeper would outrun the starved current} -300 200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M5 W=12.05 L=1 nf=1 mult=1 ad=3.4945 as=3.4945 pd=24.68 ps=24.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M5 W=11.94 L=1 nf=1 mult=1 ad=3.4626 as=3.4626 pd=24.46 ps=24.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l25 lab=vctrlp}
 C {lab_pin.sym} 420 -200 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 420 -170 0 0 {name=l27 lab=sp2}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 380 0 0 0 {name=l33 lab=a}
 C {lab_pin.sym} 420 0 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 420 -30 0 0 {name=l35 lab=yb}
 C {lab_pin.sym} 420 30 0 0 {name=l36 lab=sn2}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M8 W=6.03 L=1 nf=1 mult=1 ad=1.7487 as=1.7487 pd=12.64 ps=12.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M8 W=5.97 L=1 nf=1 mult=1 ad=1.7313 as=1.7313 pd=12.52 ps=12.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 100 0 0 {name=l37 lab=vctrl}
 C {lab_pin.sym} 420 100 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 420 70 0 0 {name=l39 lab=sn2}
