@@ -6,10 +6,9 @@ mismatch: vernier difference of one sampled stage, three tiles in a row
 .include $ROOT/spice/interpolator.spice
 .include $ROOT/benches/drivers.spice
 
-* vctrl for D = 120 ps at tt, and vctrlp as the trim_dac mirror gives it there:
-* vctrl_120 of benches/spread.sp at tt, and its vctrlp read between the sweep
-* points at 0.975 V and 1.000 V
-.param control=0.9839 control_p=0.3427
+* vctrl and vctrlp of trim_dac at the word of trim/tt.words (48), from an operating
+* point of trim_dac alone at tt
+.param control=1.0069 control_p=0.3231
 .csparam half={vdd/2}
 
 vdd vdd 0 {vdd}
