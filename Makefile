@@ -20,11 +20,11 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # INTERVAL is given in ps, as 109915ps
-convert: netlist cosim
+convert: netlist cosim tile-layout
 	signoff sim $(CONFIG) function --corner $(CORNER) --at interval_ns=$(shell echo $(INTERVAL) | sed 's/ps$$//' | awk '{printf "%.3f", $$1 / 1000}')
 
 # production trim of one corner: writes trim/$(CORNER).words
-trim: netlist cosim
+trim: netlist cosim tile-layout
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
 TCL_TESTS := $(wildcard tests/*/*.test)
@@ -37,17 +37,17 @@ test: netlist cosim tile-layout
 	$(MAKE) logic-bench logic-reset
 	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
-signoff: netlist cosim
+signoff: netlist cosim tile-layout
 	signoff run $(CONFIG) -j $(JOBS)
 
 # untrimmed D against VCTRL at the three corners, about 8 minutes each
-spread: netlist
+spread: netlist tile-layout
 	for corner in tt ss_1v71_m20 ff_1v89_85; do signoff sim $(CONFIG) spread --corner $$corner || exit 1; done
 
 # each block's shortest bench at the crossings of the ranges, once, outside CI
 CROSSINGS := ss_1v71_m20_rc_low ss_1v71_85 ff_1v71_85 ff_1v89_m20 ff_1v89_85_rc_high
 
-crossings: netlist
+crossings: netlist tile-layout
 	for corner in $(CROSSINGS); do \
 		case $$corner in ss*) arrival=arrival_ss;; *) arrival=arrival_ff;; esac; \
 		signoff sim signoff/design/crossings.toml $$arrival selector_idle dac --corner $$corner || exit 1; done

@@ -2,20 +2,20 @@
 
 The tile is stage i of all three channels: for each channel a controlled cell of the slow line, a fixed cell of the fast line, the TSPC sampler with its data and clock inverters on the complementary wires, and the twin inverters and dummy sampler gates on the true wires, 153 transistors in all (spice/tile.spice). layout/tile.tcl draws it in Magic from plain kit layers and writes build/layout/tile.gds (`make tile-layout`); doc/tile.png is the picture that `make tile-picture` draws from it with layout/plot.py.
 
-The three channels are identical strips side by side, 58.41 um apart, in the same order and orientation, so the controlled and fixed cells of every channel face the same way. Each strip has an nfet row at its foot, a channel of eight horizontal metal-3 tracks and a pfet row under the vdd rail; one vss rail and one vdd rail on metal 1 run across all three strips, with substrate and well taps under them. Every device terminal but the supplies drops to its net's track on a metal-2 column of its own, except where two neighbours in a row face each other on one net: a metal-1 strap joins them, and the series and keeper nodes of the controlled cell and the sampler's inner nodes need no track at all. Nets whose wires do not overlap share a track. The lines run up the tile on metal 4: each line enters at the foot and leaves at the top at the same x, so tiles stack line to line and every channel's wire to the next tile is the same. The control voltages cross the tile on metal 4 as well, so they join from tile to tile in the same stack.
+The three channels are identical strips side by side, 70.11 um apart, in the same order and orientation, so the controlled and fixed cells of every channel face the same way. Each strip has an nfet row at its foot, a channel of ten horizontal metal-3 tracks and a pfet row under the vdd rail; one vss rail and one vdd rail on metal 1 run across all three strips, with substrate and well taps under them. Every device terminal but the supplies drops to its net's track on a metal-2 column of its own, except where two neighbours in a row face each other on one net: a metal-1 strap joins them, and the keeper nodes of the controlled cell and the sampler's inner nodes need no track at all. Nets whose wires do not overlap share a track. The lines run up the tile on metal 4: each line enters at the foot and leaves at the top at the same x, so tiles stack line to line and every channel's wire to the next tile is the same. The control voltages cross the tile on metal 4 as well, so they join from tile to tile in the same stack.
 
-The tile is 169.73 um wide and 20.60 um tall. The strips stand 6 um apart, since at 1.8 um the sampler at the end of one strip moved the controlled cell at the start of the next (doc/notes/tile-strip-coupling.md). Devices have the schematic's sizes, except that each 10 um starving pfet of the controlled cell (XM1 and XM5) is drawn as two 5 um devices in parallel, which LVS merges.
+The tile is 204.83 um wide and 22.70 um tall. The strips stand 6 um apart, since at 1.8 um the sampler at the end of one strip moved the controlled cell at the start of the next (doc/notes/tile-strip-coupling.md). Devices have the schematic's sizes, except that the starving devices of the controlled cell are drawn as 5.065 um fingers in parallel, four for each 20.26 um pfet (XM1 and XM5) and two for each 10.13 um nfet (XM4 and XM8), which LVS merges; the cells were sized for the drawn wires (doc/notes/tile-line-load.md).
 
-| Port | Layer | Place (x in channel k: add 58.41 k um) | Function |
+| Port | Layer | Place (x in channel k: add 70.11 k um) | Function |
 |---|---|---|---|
-| sa*k*, sab*k* | metal 4 | foot, x 17.10 and 5.85 um | slow line input pair, from the tile below |
-| sy*k*, syb*k* | metal 4 | top, x 17.10 and 5.85 um | slow line output pair, to the tile above |
-| fa*k*, fab*k* | metal 4 | foot, x 29.70 and 25.65 um | fast line input pair |
-| fy*k*, fyb*k* | metal 4 | top, x 29.70 and 25.65 um | fast line output pair |
-| q*k* | metal 3 | x 51.74 um, y 9.50 um | sampler output |
-| vctrl*k* | metal 4 | foot to top, x 18.90 um | nfet control voltage of channel k |
-| vctrlp*k* | metal 4 | foot to top, x 1.35 um | pfet control voltage of channel k |
-| vdd | metal 1 | rail at the top, y 19.00 to 20.00 um | 1.8 V analog supply |
+| sa*k*, sab*k* | metal 4 | foot, x 19.80 and 12.15 um | slow line input pair, from the tile below |
+| sy*k*, syb*k* | metal 4 | top, x 19.80 and 12.15 um | slow line output pair, to the tile above |
+| fa*k*, fab*k* | metal 4 | foot, x 35.10 and 37.35 um | fast line input pair |
+| fy*k*, fyb*k* | metal 4 | top, x 35.10 and 37.35 um | fast line output pair |
+| q*k* | metal 3 | x 63.44 um, y 13.70 um | sampler output |
+| vctrl*k* | metal 4 | foot to top, x 21.60 um | nfet control voltage of channel k |
+| vctrlp*k* | metal 4 | foot to top, x 2.25 um | pfet control voltage of channel k |
+| vdd | metal 1 | rail at the top, y 21.10 to 22.10 um | 1.8 V analog supply |
 | vss | metal 1 | rail at the foot, y 0.30 to 1.30 um | ground |
 
 ## Results
