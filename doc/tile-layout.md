@@ -22,17 +22,17 @@ The tile is 204.83 um wide and 22.70 um tall. The strips stand 6 um apart, since
 
 `make tile-signoff` runs `signoff run signoff/tile.toml -j 2`: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction of the capacitances, the mismatch bench on five extracted tiles, and the planted fault. The bench benches/tile_mismatch.sp launches both lines of every channel by ideal 60 ps ramps into tile 0 and measures the vernier difference of the two stages from tile 1 to tile 3 of each channel, as benches/mismatch.sp does; vctrl and vctrlp come from sources through the tap-tree resistance and the kit's MIM decoupling capacitors, shared by the three channels.
 
-In one `make tile-signoff` run (4.5 min wall, 8.5 CPU min) DRC, LVS (153 devices and 35 ports), extraction and the lock pass, and the planted fault is caught (channel_skew 3.67 to 11.32 ps over the three corners). The stage sigma rows fail:
+In one `make tile-signoff` run on commit 106d293 (8.5 min wall, 10.5 CPU min, beside a whole sign-off run of the macro) DRC, LVS (182 devices as netgen counts them, and 35 ports), extraction and the lock pass, and the planted fault is caught. The stage sigma row of the locked file is met; the own rows of channels 1 and 2 miss:
 
 | Row | Limit | tt | ss_1v71_m20 | ff_1v89_85 | Schematic, tt |
 |---|---|---|---|---|---|
-| stage_sigma (channel 0), ps | at most 3.0 | 5.20, missed | | | 2.25 |
-| stage_sigma1, ps | at most 3.0 | 5.20, missed | | | 1.91 |
-| stage_sigma2, ps | at most 3.0 | 6.56, missed | | | 2.61 |
-| channel_skew, ps | at most 0.06 | 0.0031, met | 0.0059, met | 0.0022, met | 0 |
-| slow stage, no mismatch, ps | | 314.5 | 493.8 | 256.9 | 154.7 |
-| fast stage, no mismatch, ps | | 118.5 | 151.9 | 100.2 | 48.5 |
+| stage_sigma (channel 0), ps | at most 3.0 | 2.90, met | | | 1.09 |
+| stage_sigma1, ps | at most 3.0 | 3.04, missed | | | 0.86 |
+| stage_sigma2, ps | at most 3.0 | 3.39, missed | | | 1.35 |
+| channel_skew, ps | at most 0.06 | 0.0047, met | 0.0118, met | 0.0194, met | 0 |
+| slow stage, no mismatch, ps | | 209.5 | 293.8 | 176.6 | 84.5 |
+| fast stage, no mismatch, ps | | 93.0 | 118.2 | 78.9 | 40.0 |
 
-The schematic column is `signoff sim signoff/tile.toml mismatch --corner tt --schematic`, on the same bench with the schematic tile, which no longer carries estimated wire loads. All runs hold vctrl at 0.9839 V and vctrlp at 0.3427 V.
+The schematic column is `signoff sim signoff/tile.toml mismatch --corner tt --schematic`, on the same bench with the schematic tile, which carries no wire loads; the stage rows are `signoff sim signoff/tile.toml mismatch --corner X --samples 0`. All runs hold vctrl at 1.0069 V and vctrlp at 0.3231 V, trim_dac's outputs at the tt word 48.
 
-The wires of the drawn tile load each slow line node with 8.6 fF and each fast line node with 7.7 fF of extracted capacitance, plus 2.9 to 3.0 fF of the next tile's input, against the 1.5 fF that spice/tile.spice estimated. The drawn lines are therefore 2.0 (slow) and 2.4 (fast) times slower than the schematic's at tt, D per stage grows from 106 ps to 196 ps, and the trim range of the schematic design cannot bring it back to 120 ps (doc/notes/tile-line-load.md).
+The wires of the drawn tile load each line output with 9.8 to 11.1 fF of extracted capacitance, plus 3.8 to 5.0 fF at the next tile's input, so they are about half of each node's load and the drawn lines run 2.3 to 2.5 times slower than the schematic tile alone. The cells were sized for that load (doc/notes/tile-line-load.md): the macro's benches simulate this extracted tile in every chain stage, and D per stage is 116.6 ps at the tt word on this bench.
