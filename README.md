@@ -92,25 +92,19 @@ The project needs the `signoff` command of this machine (`signoff help`). `signo
 
 ## Drawn tile
 
-The tile, stage i of all three channels, is drawn by `layout/tile.tcl` in Magic and signed off by `make tile-signoff` (`signoff run signoff/tile.toml -j 2`): DRC, LVS and extraction pass, the planted fault (channel 2's slow output wire made longer) is caught by the row channel_skew, and the stage sigma rows fail. `doc/tile.png` shows it: the three channels side by side, each with its nfet row at the foot, a channel of metal-3 tracks and its pfet row under the vdd rail, with the lines running up the tile on metal 4. `doc/tile-layout.md` describes it and lists its ports.
+The tile, stage i of all three channels, is drawn by `layout/tile.tcl` in Magic and signed off by `make tile-signoff` (`signoff run signoff/tile.toml -j 2`): DRC, LVS and extraction pass, the planted fault (channel 2's slow output wire made longer) is caught by the row channel_skew, the locked stage sigma row is met, and the project's rows for channels 1 and 2 miss. `doc/tile.png` shows it: the three channels side by side, each with its nfet row at the foot, a channel of metal-3 tracks and its pfet row under the vdd rail, with the lines running up the tile on metal 4. `doc/tile-layout.md` describes it and lists its ports.
 
 ![The drawn tile: channels 0, 1 and 2 from left to right](doc/tile.png)
 
-The macro's benches do not simulate the extracted tile yet: their chains are built of `stage`, the tile's schematic with an estimate of 1.5 fF of wire on each line output, since the drawn tile's wires are about seven times that.
+Every chain stage of the macro's benches is the extracted tile: `signoff/aldvern.toml` gives the tile its layout key, so signoff extracts it and the benches simulate its netlist in place of the schematic. The drawn wires put 9.8 to 11.1 fF on each line output and 3.8 to 5.0 fF on each input, about half of each node's load, so the cells were sized for them (`doc/notes/tile-line-load.md`): the controlled cell's starving devices are 10.13 and 20.26 um, twice their first size, and the fixed cell and launch cells were widened to match. Figures of one `make tile-signoff` run on commit 106d293 and `signoff sim signoff/tile.toml mismatch` runs, at trim_dac's outputs for the tt word:
 
-The drawn wires load each line node with 11.5 fF (slow) and 10.7 fF (fast), the next tile's input included, against the 1.5 fF that the schematic estimated, so the lines run 2.0 and 2.4 times slower than on the schematic, D nearly doubles, and no word of the trim DAC reaches 40 ps. Figures of one `make tile-signoff` run and of `signoff sim` runs at tt on commit 8513b2a, with the tile's layout key given in a copy of the macro's configuration and the words 77 of the cells of that time:
-
-| Figure | Limit | Drawn tile | Schematic | Run |
+| Figure | Limit | Drawn tile | Schematic tile | Run |
 |---|---|---|---|---|
-| mismatch.stage_diff_ps of the tile bench, sigma of 30 samples, channels 0, 1, 2, ps | at most 3.0 | 5.20, 5.20, 6.56 | 2.25, 1.91, 2.61 | make tile-signoff; `signoff sim signoff/tile.toml mismatch --corner tt --schematic` |
-| mismatch.channel_skew_ps, no mismatch, ps | at most 0.06 (own row) | 0.0031 (0.0022 to 0.0059 over the three corners) | 0 | the same |
-| slow and fast stage at vctrl 0.9839 V, ps | | 314.5, 118.5 | 154.7, 48.5 | the same |
-| arrival.period_lsb, LSB | 99.5 to 100.5 | 58.80 | 107.53 (96.17 with the estimated wire loads) | `signoff sim signoff/aldvern.toml arrival --corner tt`, with --schematic for the schematic |
-| arrival.lsb_ps, ps | 39.8 to 40.2 | 68.03 | 37.20 (41.59) | the same |
-| arrival.inl_lsb, LSB | at most 1.0 | 0.697 | 0.130 (0.068) | the same |
-| launch offsets of channels 1 and 2, LSB | 1 and 2 | 1.21, 3.08 | 1.04, 2.14 | the same |
+| mismatch.stage_diff_ps of the tile bench, sigma of 30 samples, channels 0, 1, 2, ps | at most 3.0 | 2.90, 3.04, 3.39 | 1.09, 0.86, 1.35 | make tile-signoff; `signoff sim signoff/tile.toml mismatch --corner tt --schematic` |
+| mismatch.channel_skew_ps, no mismatch, ps | at most 0.06 (own row) | 0.0047, 0.0118, 0.0194 at the three corners | 0 | the same |
+| slow and fast stage at tt, no mismatch, ps | | 209.5, 93.0 | 84.5, 40.0 | `--samples 0` |
 
-The schematic figures in brackets are from commit 3c8d6d7, whose tile still carried the estimated 1.5 fF on each line output; LVS refuses such ideal elements, so the estimate now sits in `stage`, outside the drawn cell. The line load, and what would remove it, are in `doc/notes/tile-line-load.md`.
+The schematic tile carries no wire, so its stages are fast and its figures are not comparable with the drawn tile's; they show how much of the stage the wires make.
 
 ## Set-up and use
 
