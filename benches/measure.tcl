@@ -150,6 +150,73 @@ proc window_figures {text catch_text {ahead_s 1e-12}} {
     return $figures
 }
 
+# records of one interpolator of the core, under the names that arrival_figures reads
+proc side_text {text side} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp "^record (launch|arrival)_$side (.*)\$" $line -> name values]} {
+            lappend lines "record $name $values"
+        }
+    }
+    return [join $lines \n]
+}
+
+# Each interpolator's fine reading is (fast launch - slow launch) / LSB - phi with its own thresholds.
+# For a START and a STOP at the same clock phase, whole periods apart, the code's fine part is the
+# difference of the two readings, so that difference is the systematic offset; a STOP later in its
+# period than START is read that much lower, and is taken off.
+proc systematic_figures {text {period_ps 4000.0}} {
+    set events [records $text events 2]
+    if {[llength $events] != 1} {error "expected one events record, got [llength $events]"}
+    lassign [lindex $events 0] start stop
+    set interval_ps [expr {($stop - $start) * 1e12}]
+    set periods [expr {round($interval_ps / $period_ps)}]
+    if {$periods < 1} {error "STOP comes $interval_ps ps after START, less than a period"}
+    set phase_ps [expr {$interval_ps - $periods * $period_ps}]
+
+    foreach side {xstart xstop} {
+        set figures [arrival_figures [side_text $text $side] $period_ps]
+        lassign [lindex [records $text launch_$side 2] 0] slow fast
+        set lsb($side) [dict get $figures lsb_ps]
+        set phi($side) [dict get $figures phi_lsb]
+        set inl($side) [dict get $figures inl_lsb]
+        set reading($side) [expr {($fast - $slow) * 1e12 / $lsb($side) - $phi($side)}]
+        if {$reading($side) < 0 || $reading($side) > 108} {
+            error "the $side reading of [format %.2f $reading($side)] LSB lies outside the lines"
+        }
+    }
+    set offset [expr {$reading(xstart) - $reading(xstop) - $phase_ps / $lsb(xstop)}]
+    set threshold_part [expr {$phi(xstop) - $phi(xstart)}]
+
+    # clock edges that take the two events
+    set clocks [records $text clocks 4]
+    if {[llength $clocks] != 1} {error "expected one clocks record, got [llength $clocks]"}
+    lassign [lindex $clocks 0] clk_s clk_p clkd_s clkd_p
+    set shift [expr {$periods * $period_ps * 1e-12}]
+    set ff1_skew [expr {($clk_s - ($clk_p - $shift)) * 1e12}]
+    set ff2_skew [expr {($clkd_s - ($clkd_p - $shift)) * 1e12}]
+
+    # aligner pairs: y and yb of the slow and fast launch of each side, rising and falling
+    foreach edge {rise fall} {
+        set worst($edge) 0.0
+        foreach side {xstart xstop} {
+            set pairs [records $text ${edge}_pairs_$side 4]
+            if {[llength $pairs] != 1} {error "expected one ${edge}_pairs_$side record, got [llength $pairs]"}
+            foreach {y yb} [lindex $pairs 0] {
+                set skew [expr {abs($y - $yb) * 1e12}]
+                if {$skew > $worst($edge)} {set worst($edge) $skew}
+            }
+        }
+    }
+
+    return [list offset_lsb [expr {abs($offset)}] start_minus_stop_lsb $offset \
+        launch_part_lsb [expr {$offset - $threshold_part}] threshold_part_lsb $threshold_part \
+        reading_start_lsb $reading(xstart) reading_stop_lsb $reading(xstop) \
+        lsb_start_ps $lsb(xstart) lsb_stop_ps $lsb(xstop) inl_start_lsb $inl(xstart) inl_stop_lsb $inl(xstop) \
+        ff1_skew_ps $ff1_skew ff2_skew_ps $ff2_skew \
+        aligner_rise_skew_ps $worst(rise) aligner_fall_skew_ps $worst(fall)]
+}
+
 # figures a deck prints as "name = number"
 proc deck_figures {text} {
     set figures {}

@@ -136,6 +136,7 @@ switch -- $measure {
         }
     }
     deck {set command [list deck_figures $text]}
+    systematic {set command [list systematic_figures $text]}
     convert {set command [list convert_figures $text [require_env SIGNOFF_INTERVAL_NS]]}
     power {set command [list power_figures $text]}
     drift {
