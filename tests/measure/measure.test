@@ -107,6 +107,111 @@ test window-no-event {an arrival log without its event record is refused} -body 
     window_figures [arrival_text 40.0] "record catch 1.2e-09 0.2\nclkd_skew_ps = 0.5"
 } -returnCodes error -match glob -result {expected one event record*}
 
+# a core log: both sides on the same thresholds, each slow launch 1 ns ahead of its fast launch,
+# STOP's fast line later by stop_late_ps, and aligner pairs with the given fall skews
+proc core_text {{stop_late_ps 0.0} {lsb_ps 40.0} {interval_ns 12.0} {fall_skews {2 0 0 0 0 0 0 0}}} {
+    set lines {}
+    foreach side {xstart xstop} late [list 0.0 $stop_late_ps] shift [list 0.0 $interval_ns] {
+        set side_text [string map [list "record launch" "record launch_$side" "record arrival" "record arrival_$side"] [arrival_text $lsb_ps]]
+        set offset [expr {$shift * 1e-9}]
+        foreach line [split $side_text \n] {
+            set values [lrange $line 2 end]
+            if {[lindex $line 1] eq "launch_$side"} {
+                lassign $values slow fast
+                set values [list [expr {$slow + $offset}] [expr {$fast + $offset + $late * 1e-12}]]
+            } else {
+                lassign $values channel stage slow fast
+                set values [list $channel $stage [expr {$slow + $offset}] [expr {$fast + $offset + $late * 1e-12}]]
+            }
+            lappend lines "[lrange $line 0 1] $values"
+        }
+    }
+    lappend lines "record events 5e-10 [expr {5e-10 + $interval_ns * 1e-9}]"
+    lappend lines "record clocks 1.1e-09 [expr {1.103e-09 + 12e-09}] 1.5e-09 [expr {1.5e-09 + 12e-09 + $stop_late_ps * 1e-12}]"
+    lappend lines "record rise_pairs_xstart 1e-09 1.001e-09 2e-09 2e-09"
+    lappend lines "record rise_pairs_xstop 1.3e-08 1.3e-08 1.4e-08 1.4e-08"
+    foreach side {xstart xstop} {
+        set skews [lrange $fall_skews [expr {$side eq "xstart" ? 0 : 4}] [expr {$side eq "xstart" ? 3 : 7}]]
+        set values {}
+        foreach {y yb} $skews {lappend values 3e-08 [expr {3e-08 + $y * 1e-12}] 3.1e-08 [expr {3.1e-08 + $yb * 1e-12}]}
+        lappend lines "record fall_pairs_$side [lrange $values 0 3]"
+    }
+    return [join $lines \n]
+}
+
+test systematic-equal {two equal interpolators read no offset} -body {
+    set figures [systematic_figures [core_text]]
+    list [format %.4f [figure $figures offset_lsb]] [format %.4f [figure $figures reading_start_lsb]] \
+        [format %.4f [figure $figures reading_stop_lsb]]
+} -result {0.0000 24.8250 24.8250}
+
+test systematic-stop-late {a STOP fast launch 10 ps late reads STOP 0.25 LSB high, the code 0.25 LSB low} -body {
+    set figures [systematic_figures [core_text 10.0]]
+    list [format %.4f [figure $figures offset_lsb]] [format %.4f [figure $figures start_minus_stop_lsb]] \
+        [format %.4f [figure $figures launch_part_lsb]] [format %.4f [figure $figures ff2_skew_ps]]
+} -result {0.2500 -0.2500 -0.2500 -10.0000}
+
+test systematic-start-late {a STOP fast launch 10 ps early reads the other sign} -body {
+    set figures [systematic_figures [core_text -10.0]]
+    list [format %.4f [figure $figures offset_lsb]] [format %.4f [figure $figures start_minus_stop_lsb]]
+} -result {0.2500 0.2500}
+
+test systematic-doubled {a 10 ps launch difference on 80 ps thresholds reads half the offset} -body {
+    set figures [systematic_figures [core_text 10.0 80.0]]
+    list [format %.4f [figure $figures lsb_stop_ps]] [format %.4f [figure $figures offset_lsb]] \
+        [format %.4f [figure $figures threshold_part_lsb]]
+} -result {80.0000 0.1250 0.0000}
+
+test systematic-phase {a STOP 20 ps later in its period than START reads 0.5 LSB lower, which is taken off} -body {
+    set figures [systematic_figures [core_text -20.0 40.0 12.02]]
+    list [format %.4f [figure $figures reading_stop_lsb]] [format %.4f [figure $figures offset_lsb]]
+} -result {24.3250 0.0000}
+
+test systematic-thresholds {STOP thresholds 4 ps later read a threshold part of 0.1 LSB} -body {
+    set lines {}
+    foreach line [split [core_text] \n] {
+        if {[lindex $line 1] eq "arrival_xstop"} {
+            lset line 4 [expr {[lindex $line 4] + 4e-12}]
+        }
+        lappend lines $line
+    }
+    set figures [systematic_figures [join $lines \n]]
+    list [format %.4f [figure $figures threshold_part_lsb]] [format %.4f [figure $figures start_minus_stop_lsb]] \
+        [expr {abs([figure $figures launch_part_lsb]) < 1e-6}]
+} -result {0.1000 0.1000 1}
+
+test systematic-ff1-skew {the first flip-flops' clocks are compared whole periods apart} -body {
+    format %.3f [figure [systematic_figures [core_text]] ff1_skew_ps]
+} -result -3.000
+
+test systematic-rise-skew {the largest rising pair skew is read} -body {
+    format %.3f [figure [systematic_figures [core_text]] aligner_rise_skew_ps]
+} -result 1.000
+
+test systematic-fall-worst-start {a larger fall skew on the START side sets the figure} -body {
+    format %.3f [figure [systematic_figures [core_text 0 40.0 12.0 {6 0 0 0 0 2 0 0}]] aligner_fall_skew_ps]
+} -result 6.000
+
+test systematic-fall-worst-stop {a larger fall skew on the STOP side sets the figure} -body {
+    format %.3f [figure [systematic_figures [core_text 0 40.0 12.0 {2 0 0 0 0 6 0 0}]] aligner_fall_skew_ps]
+} -result 6.000
+
+test systematic-no-stop {a log without the STOP arrivals is refused} -body {
+    systematic_figures [regsub -all -line {^record arrival_xstop .*$} [core_text] ""]
+} -returnCodes error -match glob -result {too few arrival records*}
+
+test systematic-no-events {a log without its events record is refused} -body {
+    systematic_figures [string map {"record events" "events"} [core_text]]
+} -returnCodes error -match glob -result {expected one events record*}
+
+test systematic-garbled {a clock edge that is no number is refused} -body {
+    systematic_figures [string map {"record clocks 1.1e-09" "record clocks 1.1x-09"} [core_text]]
+} -returnCodes error -match glob -result {*no number*}
+
+test systematic-same-period {a STOP within a period of START is refused} -body {
+    systematic_figures [core_text 0 40.0 1.0]
+} -returnCodes error -match glob -result {*less than a period*}
+
 test deck-read {figures printed by a deck are read, other lines are not} -body {
     deck_figures "title\nomega_lsb = 10.002\nvctrl 1.0 line D 120 ps\nlate_ok = 1\nname = text"
 } -result {omega_lsb 10.002 late_ok 1}
