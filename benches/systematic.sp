@@ -30,10 +30,11 @@ xstart_pin start_source start_pin vdd 0 pin_driver
 vstop stop_source 0 pulse(0 {vdd} {stop_ns*1n} 50p 50p 1n 1u)
 xstop_pin stop_source stop_pin vdd 0 pin_driver
 vclear clear_source 0 pwl(0 0 0.5n 0 0.55n {vdd} {clear_ns*1n} {vdd} {clear_ns*1n + 50p} 0)
-xclear_pin clear_source clear_n vdd 0 pin_driver
+xclear_s_pin clear_source clear_s_n vdd 0 pin_driver
+xclear_p_pin clear_source clear_p_n vdd 0 pin_driver
 
 * the core, trim pins from the corner's words
-xcore vdd 0 start_pin stop_pin clock_pin clear_n clear_n fired_s fired_p
+xcore vdd 0 start_pin stop_pin clock_pin clear_s_n clear_p_n fired_s fired_p
 + therm_s_0 therm_s_1 therm_s_2 therm_s_3 therm_s_4 therm_s_5 therm_s_6 therm_s_7 therm_s_8 therm_s_9 therm_s_10 therm_s_11
 + therm_s_12 therm_s_13 therm_s_14 therm_s_15 therm_s_16 therm_s_17 therm_s_18 therm_s_19 therm_s_20 therm_s_21 therm_s_22 therm_s_23
 + therm_s_24 therm_s_25 therm_s_26 therm_s_27 therm_s_28 therm_s_29 therm_s_30 therm_s_31 therm_s_32 therm_s_33 therm_s_34 therm_s_35
@@ -288,8 +289,8 @@ foreach side xstart xstop
   while channel < 3
     let stage = 1
     while stage <= 36
-      set slow_node = "xcore.$side.s{$&channel}_{$&stage}"
-      set fast_node = "xcore.$side.f{$&channel}_{$&stage}"
+      set slow_node = "xcore.{$side}.s{$&channel}_{$&stage}"
+      set fast_node = "xcore.{$side}.f{$&channel}_{$&stage}"
       save v($slow_node) v($fast_node)
       let stage = stage + 1
     end
@@ -301,15 +302,18 @@ let half = 0.5*v(vdd)[0]
 
 * launches, the rising edge of each pair and the falling edge after the clear
 foreach side xstart xstop
-  set front = "xcore.$side.xfront"
-  meas tran slow_launch when v($front.slow_y)=$&half rise=1
-  meas tran fast_launch when v($front.fast_y)=$&half rise=1
-  meas tran slow_launch_b when v($front.slow_yb)=$&half fall=1
-  meas tran fast_launch_b when v($front.fast_yb)=$&half fall=1
-  meas tran slow_end when v($front.slow_y)=$&half fall=1 from=$&clear_time
-  meas tran fast_end when v($front.fast_y)=$&half fall=1 from=$&clear_time
-  meas tran slow_end_b when v($front.slow_yb)=$&half rise=1 from=$&clear_time
-  meas tran fast_end_b when v($front.fast_yb)=$&half rise=1 from=$&clear_time
+  set slow_y = "xcore.{$side}.xfront.slow_y"
+  set slow_yb = "xcore.{$side}.xfront.slow_yb"
+  set fast_y = "xcore.{$side}.xfront.fast_y"
+  set fast_yb = "xcore.{$side}.xfront.fast_yb"
+  meas tran slow_launch when v($slow_y)=$&half rise=1
+  meas tran fast_launch when v($fast_y)=$&half rise=1
+  meas tran slow_launch_b when v($slow_yb)=$&half fall=1
+  meas tran fast_launch_b when v($fast_yb)=$&half fall=1
+  meas tran slow_end when v($slow_y)=$&half fall=1 from=$&clear_time
+  meas tran fast_end when v($fast_y)=$&half fall=1 from=$&clear_time
+  meas tran slow_end_b when v($slow_yb)=$&half rise=1 from=$&clear_time
+  meas tran fast_end_b when v($fast_yb)=$&half rise=1 from=$&clear_time
   echo "record launch_$side $&slow_launch $&fast_launch"
   echo "record rise_pairs_$side $&slow_launch $&slow_launch_b $&fast_launch $&fast_launch_b"
   echo "record fall_pairs_$side $&slow_end $&slow_end_b $&fast_end $&fast_end_b"
@@ -317,8 +321,8 @@ end
 echo "record events $&start_time $&stop_time"
 
 * the clock edge that takes each event, at both flip-flops of each side
-let start_edge = start_time + 1.5n - 0.2n
-let stop_edge = stop_time + 1.5n - 0.2n
+let start_edge = start_time + 1.3e-9
+let stop_edge = stop_time + 1.3e-9
 meas tran clk_s_edge when v(xcore.clk_s)=$&half rise=1 from=$&start_edge
 meas tran clk_p_edge when v(xcore.clk_p)=$&half rise=1 from=$&stop_edge
 meas tran clkd_s_edge when v(xcore.clkd_s)=$&half rise=1 from=$&start_edge
@@ -330,8 +334,8 @@ foreach side xstart xstop
   while channel < 3
     let stage = 1
     while stage <= 36
-      set slow_node = "xcore.$side.s{$&channel}_{$&stage}"
-      set fast_node = "xcore.$side.f{$&channel}_{$&stage}"
+      set slow_node = "xcore.{$side}.s{$&channel}_{$&stage}"
+      set fast_node = "xcore.{$side}.f{$&channel}_{$&stage}"
       meas tran slow when v($slow_node)=$&half rise=1
       meas tran fast when v($fast_node)=$&half rise=1
       echo "record arrival_$side $&channel $&stage $&slow $&fast"
