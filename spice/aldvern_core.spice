@@ -57,4 +57,8 @@ xstop vdd vss stop start_q clear_p_n clk_p clkd_p stop_q fired_p
 + therm_p_84 therm_p_85 therm_p_86 therm_p_87 therm_p_88 therm_p_89 therm_p_90 therm_p_91 therm_p_92 therm_p_93 therm_p_94 therm_p_95
 + therm_p_96 therm_p_97 therm_p_98 therm_p_99 therm_p_100 therm_p_101 therm_p_102 therm_p_103 therm_p_104 therm_p_105 therm_p_106 therm_p_107
 + vctrl0 vctrlp0 vctrl1 vctrlp1 vctrl2 vctrlp2 interpolator
+
+* start_q also drives the STOP event latch's data input, which delays the START slow launch. An idle
+* event latch on stop_q, held as the STOP latch is while it waits, gives the STOP slow path the same load.
+xstop_q_load stop_q vss clear_p_n stop_q_load_q stop_q_load_qb vdd vss sdff
 .ends
