@@ -186,6 +186,16 @@ proc systematic_figures {text {period_ps 4000.0}} {
         }
     }
     set offset [expr {$reading(xstart) - $reading(xstop) - $phase_ps / $lsb(xstop)}]
+
+    # the START lines must have ended before the STOP flight starts
+    set last 0.0
+    foreach record [records $text arrival_xstart 4] {
+        foreach time [lrange $record 2 3] {
+            if {$time > $last} {set last $time}
+        }
+    }
+    lassign [lindex [records $text launch_xstop 2] 0] stop_slow
+    if {$last >= $stop_slow} {error "the START lines are still in flight at the STOP slow launch"}
     set threshold_part [expr {$phi(xstop) - $phi(xstart)}]
 
     # clock edges that take the two events

@@ -208,6 +208,10 @@ test systematic-garbled {a clock edge that is no number is refused} -body {
     systematic_figures [string map {"record clocks 1.1e-09" "record clocks 1.1x-09"} [core_text]]
 } -returnCodes error -match glob -result {*no number*}
 
+test systematic-overlap {STOP launched while the START lines are in flight is refused} -body {
+    systematic_figures [core_text 0 40.0 4.0]
+} -returnCodes error -match glob -result {*still in flight*}
+
 test systematic-same-period {a STOP within a period of START is refused} -body {
     systematic_figures [core_text 0 40.0 1.0]
 } -returnCodes error -match glob -result {*less than a period*}
