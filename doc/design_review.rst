@@ -122,7 +122,7 @@ The first landing's sign-off runs were read against the plan; the failing cases 
      - Every one of the 13 whole-macro errors was zero or negative (mean -1.2 LSB), and 110 ns read 2748 at tt and ss_1v71_m20 although both truncations see the same fraction.
      - serious
      - Cause found from the thermometer bits of one 110 ns run and from arrival runs with the event at three phases (``doc/notes/sampler-state-loading.md``): a sampler hung on the line wires loaded them differently before and after its decision, so the LSB was 40.53 ps where the slow edge leads and 39.78 ps where the fast edge leads, and the START count read about 1.15 LSB low. Each sampler now takes data and clock through inverters on the complementary wires, with twins on the true wires; the LSB reads 41.602, 41.611 and 41.615 ps at the three phases. Stage 1 is now a whole tile behind controlled launch cells, with the launch offsets made on the fast side (``doc/notes/first-stage-drive.md``); fine INL reads 0.070 LSB at tt with stage 1 counted.
-     - Project rows ``fine_inl_budget`` (at most 0.3 LSB) and ``trim_residual`` (at most 0.2 % of D) at every corner; ``macro_error``. Fixed; the trim residual at ss_1v71_m20 (0.22 %) and the systematic part of the budget (at most 0.2 LSB), which has no bench of its own yet, are listed.
+     - Project rows ``fine_inl_budget`` (at most 0.3 LSB) and ``trim_residual`` (at most 0.2 % of D) at every corner; ``macro_error``. Fixed; the trim residual at ss_1v71_m20 (0.22 %) is listed. The systematic part of the budget (at most 0.2 LSB) has its own row, ``systematic_offset``, on the core with both interpolators (``doc/notes/systematic-offset.md``).
    * - T2
      - All whole-macro runs put START 0.3 ns after a clock edge, so N2 was read at one place.
      - serious

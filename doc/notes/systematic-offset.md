@@ -1,0 +1,49 @@
+# Systematic offset between the START and STOP interpolators
+
+The code's fine part is N2 - N3, the START count less the STOP count. Each count is the number of thresholds that the interval between the slow and the fast launch exceeds, so, in LSB and before truncation, an interpolator reads (fast launch - slow launch) / LSB - phi, with phi the intercept of its own thresholds. For a START and a STOP at the same phase of the clock, whole periods apart, the ideal code is 100 a period exactly, and the difference of the two readings is the offset that the whole-macro budget holds to 0.2 LSB (FF2 clock skew, unequal loads). The scale of the LSB drops out, since both events sit at one phase.
+
+This offset is not the difference of the two interpolators' Omega as the arrival bench defines it. Omega is taken at the latest event that FF1 takes, so a delay on the event latch output q moves the catch point and the slow launch alike and leaves Omega where it was, while the reading at a given event time drops by the same delay. The catch point decides only which edge takes an event, and N1 counts the edges between the two catches, so a difference of the catch points costs no code error while both readings stay inside the lines.
+
+## Bench
+
+benches/systematic.sp runs aldvern_core itself: the trim DAC at the corner's words from trim/ (written in by benches/run.tcl), the clock block with both CLK and CLKD drivers, both selectors and both interpolators with all 36 stages of each, as the core wires them. Every thermometer bit and both FIRED outputs carry a logic input. START comes 1.5 ns ahead of the clock edge at 5 ns, as in the arrival bench, and STOP at the same phase three periods later, after the START lines have ended. The number of periods follows from flight_ns, the time from an event to the last crossing of its lines (10.8 ns on the schematic stage); the extracted tile needs about 20 ns there. Both clears then fall, and the falling edges of the aligners are measured.
+
+The bench is `signoff sim signoff/aldvern.toml systematic --corner X`, a command bench through benches/run.tcl with `-measure systematic` (systematic_figures in benches/measure.tcl). It prints:
+
+| Figure | Meaning |
+|---|---|
+| offset_lsb | \|START reading - STOP reading\|, the row systematic_offset (at most 0.2 LSB at every corner) |
+| start_minus_stop_lsb | the same with its sign: negative reads the code low |
+| launch_part_lsb, threshold_part_lsb | the part from the launches and the part from the two fits' phi |
+| reading_start_lsb, reading_stop_lsb | each interpolator's reading |
+| lsb_start_ps, lsb_stop_ps, inl_start_lsb, inl_stop_lsb | each side's fitted LSB and fine INL |
+| ff1_skew_ps, ff2_skew_ps | START clock less STOP clock at CLK and at CLKD, edges three periods apart |
+| aligner_rise_skew_ps, aligner_fall_skew_ps | largest skew of y against yb over the four aligners, on the launch and after the clear |
+
+A run costs 6 to 8 minutes of CPU and holds 4.6 GB, about as much as a whole-macro conversion, since both interpolators are complete. It refuses a STOP that launches while the START lines are still in flight.
+
+## Failure and fix
+
+The first runs (commit 5af7b7c) read the START count low at every corner:
+
+| Corner | start_minus_stop_lsb | launch part | threshold part | START slow launch later by |
+|---|---|---|---|---|
+| tt | -0.319 LSB | -0.300 LSB | -0.019 LSB | 12.0 ps |
+| ss_1v71_m20 | -0.458 LSB | -0.454 LSB | -0.004 LSB | 18.2 ps |
+| ff_1v89_85 | -0.303 LSB | -0.316 LSB | +0.013 LSB | 12.7 ps |
+
+The fast launches of the two sides agreed within the 0.1 ps that the records print, and the CLKD edges at the two FF2s within 0.05 ps. The START slow launch came late because start_q, the START event latch output, also drives the data input of the STOP event latch, which the core arms from it, while stop_q drives nothing outside its interpolator. The extra gate load slows the q edge that starts the slow path.
+
+aldvern_core now puts an idle event latch on stop_q: an sdff with its data on stop_q, its clock on vss and its clear on clear_p_n, which is the state of the STOP latch while it waits for STOP. Its clock never rises, so its output stays cleared. Its idle current was not measured. The runs of commit d40d70a read:
+
+| Corner | offset_lsb | launch part | threshold part | ff2_skew_ps | aligner_rise_skew_ps | aligner_fall_skew_ps | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 0.0002 LSB | +0.0018 LSB | -0.0016 LSB | -0.04 ps | 2.26 ps | 0.9 ps | 408 s |
+| ss_1v71_m20 | 0.0001 LSB | +0.0004 LSB | -0.0003 LSB | -0.05 ps | 0.4 ps | 6.6 ps | 491 s |
+| ff_1v89_85 | | | | | | | |
+
+The threshold part comes from the flights themselves: with STOP one period after START (a scratch run at tt of commit 5430683, STOP launched while the START lines still ran), the STOP thresholds lay 0.019 LSB earlier and the offset read 0.017 LSB.
+
+The largest falling-edge skew is that of the slow pair, where yb rises 6.6 ps after y falls at ss_1v71_m20. The falling edges end a conversion and carry no time, since the samplers take rising edges only, so no row reads it. The rising pair skews here are those of the slow_pair_skew and fast_pair_skew rows, now for both sides.
+
+The fix moves the whole-macro code up by about a third of an LSB. The convert bench was not run again with it.
