@@ -144,7 +144,7 @@ Analysis time of one run as ngspice reported it in that CI run, beside six other
 | arrival, with the selector deck's search first | 3 | about 6 min | the search is about 4 min of it, 17 s a step with the DAC in the deck |
 | mismatch | 30 samples at tt | about 18 s a sample | |
 | selector_late, dac_kickback, dac, supply_step | 3 each | about 11, 10, 4 and 5 min | design runs of the same benches |
-| systematic (core with both interpolators, no logic) | 3 | 288 to 398 s of analysis, 6 to 8 min of CPU with parsing, 3.9 to 4.6 GB | design runs of commit d40d70a, two at once |
+| systematic (core with both interpolators, no logic) | 3 | 288 to 401 s of analysis, 408 to 491 s of CPU in all, 3.9 to 4.6 GB | design runs of commit d40d70a, two at once |
 | faults (arrival at three corners on each patched copy, logic bench) | 3 | 631 s in all, after the rows | |
 | tile signoff (DRC, LVS, extraction, 30 samples, fault) | 1 | about 1.5 min | |
 

@@ -20,7 +20,7 @@ The bench is `signoff sim signoff/aldvern.toml systematic --corner X`, a command
 | ff1_skew_ps, ff2_skew_ps | START clock less STOP clock at CLK and at CLKD, edges three periods apart |
 | aligner_rise_skew_ps, aligner_fall_skew_ps | largest skew of y against yb over the four aligners, on the launch and after the clear |
 
-A run costs 6 to 8 minutes of CPU and holds 4.6 GB, about as much as a whole-macro conversion, since both interpolators are complete. It refuses a STOP that launches while the START lines are still in flight.
+A run costs 288 to 401 s of analysis and 408 to 491 s of CPU in all (two runs at once), and holds 3.9 to 4.6 GB, about as much as a whole-macro conversion, since both interpolators are complete. It refuses a STOP that launches while the START lines are still in flight.
 
 ## Failure and fix
 
@@ -36,13 +36,13 @@ The fast launches of the two sides agreed within the 0.1 ps that the records pri
 
 aldvern_core now puts an idle event latch on stop_q: an sdff with its data on stop_q, its clock on vss and its clear on clear_p_n, which is the state of the STOP latch while it waits for STOP. Its clock never rises, so its output stays cleared. Its idle current was not measured. The runs of commit d40d70a read:
 
-| Corner | offset_lsb | launch part | threshold part | ff2_skew_ps | aligner_rise_skew_ps | aligner_fall_skew_ps | CPU |
+| Corner | offset_lsb | launch part | threshold part | ff2_skew_ps | aligner_rise_skew_ps | aligner_fall_skew_ps | CPU of the run |
 |---|---|---|---|---|---|---|---|
 | tt | 0.0002 LSB | +0.0018 LSB | -0.0016 LSB | -0.04 ps | 2.26 ps | 0.9 ps | 408 s |
 | ss_1v71_m20 | 0.0001 LSB | +0.0004 LSB | -0.0003 LSB | -0.05 ps | 0.4 ps | 6.6 ps | 491 s |
-| ff_1v89_85 | | | | | | | |
+| ff_1v89_85 | 0.0001 LSB | -0.0010 LSB | +0.0011 LSB | -0.04 ps | 2.7 ps | 1.9 ps | 474 s |
 
-The threshold part comes from the flights themselves: with STOP one period after START (a scratch run at tt of commit 5430683, STOP launched while the START lines still ran), the STOP thresholds lay 0.019 LSB earlier and the offset read 0.017 LSB.
+The threshold parts of the first runs followed from the unequal launch intervals, since the thresholds move slightly with the time between the launches; with equal intervals they vanish. Overlapping flights do move them: with STOP one period after START, launched while the START lines still ran (run.tcl with `-param interval_periods=1` from a scratch configuration at tt, commit 5430683, before the measure refused such runs), the STOP thresholds lay 0.019 LSB earlier and the offset read 0.017 LSB. One flight's effect on the next is the kickback row's, so the row's bench keeps the flights apart.
 
 The largest falling-edge skew is that of the slow pair, where yb rises 6.6 ps after y falls at ss_1v71_m20. The falling edges end a conversion and carry no time, since the samplers take rising edges only, so no row reads it. The rising pair skews here are those of the slow_pair_skew and fast_pair_skew rows, now for both sides.
 
