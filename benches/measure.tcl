@@ -164,7 +164,8 @@ proc side_text {text side} {
 # Each interpolator's fine reading is (fast launch - slow launch) / LSB - phi with its own thresholds.
 # For a START and a STOP at the same clock phase, whole periods apart, the code's fine part is the
 # difference of the two readings, so that difference is the systematic offset; a STOP later in its
-# period than START is read that much lower, and is taken off.
+# period than START is read that much lower, and is taken off. Each side's times are given from its
+# own event.
 proc systematic_figures {text {period_ps 4000.0}} {
     set events [records $text events 2]
     if {[llength $events] != 1} {error "expected one events record, got [llength $events]"}
@@ -186,6 +187,7 @@ proc systematic_figures {text {period_ps 4000.0}} {
         }
     }
     set offset [expr {$reading(xstart) - $reading(xstop) - $phase_ps / $lsb(xstop)}]
+    set threshold_part [expr {$phi(xstop) - $phi(xstart)}]
 
     # the START lines must have ended before the STOP flight starts
     set last 0.0
@@ -195,16 +197,14 @@ proc systematic_figures {text {period_ps 4000.0}} {
         }
     }
     lassign [lindex [records $text launch_xstop 2] 0] stop_slow
-    if {$last >= $stop_slow} {error "the START lines are still in flight at the STOP slow launch"}
-    set threshold_part [expr {$phi(xstop) - $phi(xstart)}]
+    if {$start + $last >= $stop + $stop_slow} {error "the START lines are still in flight at the STOP slow launch"}
 
     # clock edges that take the two events
     set clocks [records $text clocks 4]
     if {[llength $clocks] != 1} {error "expected one clocks record, got [llength $clocks]"}
     lassign [lindex $clocks 0] clk_s clk_p clkd_s clkd_p
-    set shift [expr {$periods * $period_ps * 1e-12}]
-    set ff1_skew [expr {($clk_s - ($clk_p - $shift)) * 1e12}]
-    set ff2_skew [expr {($clkd_s - ($clkd_p - $shift)) * 1e12}]
+    set ff1_skew [expr {($clk_s - $clk_p) * 1e12 - $phase_ps}]
+    set ff2_skew [expr {($clkd_s - $clkd_p) * 1e12 - $phase_ps}]
 
     # aligner pairs: y and yb of the slow and fast launch of each side, rising and falling
     foreach edge {rise fall} {

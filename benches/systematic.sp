@@ -303,8 +303,16 @@ end
 tran 5p $&run_time 0 20p
 let half = 0.5*v(vdd)[0]
 
+* Times are printed relative to each side's own event, and falling edges relative to the clear,
+* since echo gives six digits and absolute times near 20 ns would keep only 0.1 ps.
+let events = vector(2)
+let events[0] = start_time
+let events[1] = stop_time
+let side_index = 0
+
 * launches, the rising edge of each pair and the falling edge after the clear
 foreach side xstart xstop
+  let event = events[side_index]
   set slow_y = "xcore.{$side}.xfront.slow_y"
   set slow_yb = "xcore.{$side}.xfront.slow_yb"
   set fast_y = "xcore.{$side}.xfront.fast_y"
@@ -317,9 +325,18 @@ foreach side xstart xstop
   meas tran fast_end when v($fast_y)=$&half fall=1 from=$&clear_time
   meas tran slow_end_b when v($slow_yb)=$&half rise=1 from=$&clear_time
   meas tran fast_end_b when v($fast_yb)=$&half rise=1 from=$&clear_time
-  echo "record launch_$side $&slow_launch $&fast_launch"
-  echo "record rise_pairs_$side $&slow_launch $&slow_launch_b $&fast_launch $&fast_launch_b"
-  echo "record fall_pairs_$side $&slow_end $&slow_end_b $&fast_end $&fast_end_b"
+  let slow_rise = slow_launch - event
+  let slow_rise_b = slow_launch_b - event
+  let fast_rise = fast_launch - event
+  let fast_rise_b = fast_launch_b - event
+  let slow_fall = slow_end - clear_time
+  let slow_fall_b = slow_end_b - clear_time
+  let fast_fall = fast_end - clear_time
+  let fast_fall_b = fast_end_b - clear_time
+  echo "record launch_$side $&slow_rise $&fast_rise"
+  echo "record rise_pairs_$side $&slow_rise $&slow_rise_b $&fast_rise $&fast_rise_b"
+  echo "record fall_pairs_$side $&slow_fall $&slow_fall_b $&fast_fall $&fast_fall_b"
+  let side_index = side_index + 1
 end
 echo "record events $&start_time $&stop_time"
 
@@ -330,9 +347,15 @@ meas tran clk_s_edge when v(xcore.clk_s)=$&half rise=1 from=$&start_edge
 meas tran clk_p_edge when v(xcore.clk_p)=$&half rise=1 from=$&stop_edge
 meas tran clkd_s_edge when v(xcore.clkd_s)=$&half rise=1 from=$&start_edge
 meas tran clkd_p_edge when v(xcore.clkd_p)=$&half rise=1 from=$&stop_edge
-echo "record clocks $&clk_s_edge $&clk_p_edge $&clkd_s_edge $&clkd_p_edge"
+let clk_s_rel = clk_s_edge - start_time
+let clk_p_rel = clk_p_edge - stop_time
+let clkd_s_rel = clkd_s_edge - start_time
+let clkd_p_rel = clkd_p_edge - stop_time
+echo "record clocks $&clk_s_rel $&clk_p_rel $&clkd_s_rel $&clkd_p_rel"
 
+let side_index = 0
 foreach side xstart xstop
+  let event = events[side_index]
   let channel = 0
   while channel < 3
     let stage = 1
@@ -341,11 +364,14 @@ foreach side xstart xstop
       set fast_node = "xcore.{$side}.f{$&channel}_{$&stage}"
       meas tran slow when v($slow_node)=$&half rise=1
       meas tran fast when v($fast_node)=$&half rise=1
-      echo "record arrival_$side $&channel $&stage $&slow $&fast"
+      let slow_arrival = slow - event
+      let fast_arrival = fast - event
+      echo "record arrival_$side $&channel $&stage $&slow_arrival $&fast_arrival"
       let stage = stage + 1
     end
     let channel = channel + 1
   end
+  let side_index = side_index + 1
 end
 rusage time
 .endc

@@ -107,33 +107,33 @@ test window-no-event {an arrival log without its event record is refused} -body 
     window_figures [arrival_text 40.0] "record catch 1.2e-09 0.2\nclkd_skew_ps = 0.5"
 } -returnCodes error -match glob -result {expected one event record*}
 
-# a core log: both sides on the same thresholds, each slow launch 1 ns ahead of its fast launch,
-# STOP's fast line later by stop_late_ps, and aligner pairs with the given fall skews
+# a core log, each side's times from its own event: both sides on the same thresholds, each slow
+# launch 1 ns ahead of its fast launch, STOP's fast line and CLKD later by stop_late_ps, and aligner
+# pairs with the given fall skews
 proc core_text {{stop_late_ps 0.0} {lsb_ps 40.0} {interval_ns 12.0} {fall_skews {2 0 0 0 0 0 0 0}}} {
     set lines {}
-    foreach side {xstart xstop} late [list 0.0 $stop_late_ps] shift [list 0.0 $interval_ns] {
+    foreach side {xstart xstop} late [list 0.0 $stop_late_ps] {
         set side_text [string map [list "record launch" "record launch_$side" "record arrival" "record arrival_$side"] [arrival_text $lsb_ps]]
-        set offset [expr {$shift * 1e-9}]
         foreach line [split $side_text \n] {
             set values [lrange $line 2 end]
             if {[lindex $line 1] eq "launch_$side"} {
                 lassign $values slow fast
-                set values [list [expr {$slow + $offset}] [expr {$fast + $offset + $late * 1e-12}]]
+                set values [list $slow [expr {$fast + $late * 1e-12}]]
             } else {
                 lassign $values channel stage slow fast
-                set values [list $channel $stage [expr {$slow + $offset}] [expr {$fast + $offset + $late * 1e-12}]]
+                set values [list $channel $stage $slow [expr {$fast + $late * 1e-12}]]
             }
             lappend lines "[lrange $line 0 1] $values"
         }
     }
     lappend lines "record events 5e-10 [expr {5e-10 + $interval_ns * 1e-9}]"
-    lappend lines "record clocks 1.1e-09 [expr {1.103e-09 + 12e-09}] 1.5e-09 [expr {1.5e-09 + 12e-09 + $stop_late_ps * 1e-12}]"
+    lappend lines "record clocks 6e-10 6.03e-10 1.5e-09 [expr {1.5e-09 + $stop_late_ps * 1e-12}]"
     lappend lines "record rise_pairs_xstart 1e-09 1.001e-09 2e-09 2e-09"
-    lappend lines "record rise_pairs_xstop 1.3e-08 1.3e-08 1.4e-08 1.4e-08"
+    lappend lines "record rise_pairs_xstop 1e-09 1e-09 2e-09 2e-09"
     foreach side {xstart xstop} {
         set skews [lrange $fall_skews [expr {$side eq "xstart" ? 0 : 4}] [expr {$side eq "xstart" ? 3 : 7}]]
         set values {}
-        foreach {y yb} $skews {lappend values 3e-08 [expr {3e-08 + $y * 1e-12}] 3.1e-08 [expr {3.1e-08 + $yb * 1e-12}]}
+        foreach {y yb} $skews {lappend values 3e-10 [expr {3e-10 + $y * 1e-12}] 2e-10 [expr {2e-10 + $yb * 1e-12}]}
         lappend lines "record fall_pairs_$side [lrange $values 0 3]"
     }
     return [join $lines \n]
@@ -205,7 +205,7 @@ test systematic-no-events {a log without its events record is refused} -body {
 } -returnCodes error -match glob -result {expected one events record*}
 
 test systematic-garbled {a clock edge that is no number is refused} -body {
-    systematic_figures [string map {"record clocks 1.1e-09" "record clocks 1.1x-09"} [core_text]]
+    systematic_figures [string map {"record clocks 6e-10" "record clocks 6x-10"} [core_text]]
 } -returnCodes error -match glob -result {*no number*}
 
 test systematic-overlap {STOP launched while the START lines are in flight is refused} -body {
