@@ -78,7 +78,7 @@ The runs below are `signoff sim` runs, each named with the commit of its cells.
 | arrival: period_lsb, lsb_ps, fine INL, trim residual | 99.943 LSB, 40.023 ps, 0.069 LSB, 0.06 % | 100.21 LSB, 39.917 ps, 0.129 LSB, 0.22 % | 100.13 LSB, 39.950 ps, 0.092 LSB, 0.15 % | arrival, commit 09f0a69 (tt on word 63 of commit 6a50d23) |
 | arrival: launch offsets of channels 1 and 2, Omega - phi | 0.950, 1.994, 7.05 LSB | 0.986, 2.124, 6.67 LSB | 0.956, 1.950, 7.14 LSB | the same |
 | convert: code at 2.5, 40 and 110 ns (interval / 40 ps: 62.5, 1000, 2750) | 62, 999, 2749 on word 62 | 62 at 2.5 ns on word 19 | | convert, commit 3451427 |
-| systematic: offset of the START and STOP readings, before and after the idle event latch on stop_q | -0.319, then 0.0002 LSB | -0.458, then 0.0001 LSB | -0.303, then 0.0001 LSB | systematic, commits 5af7b7c and d40d70a (doc/notes/systematic-offset.md) |
+| systematic: offset of the START and STOP readings, before and after the idle event latch on stop_q | -0.319, then 0.00023 LSB | -0.458, then 0.00016 LSB | -0.303, then 0.00014 LSB | systematic, commits 5af7b7c and 0ca63e9 (doc/notes/systematic-offset.md) |
 | fine INL over 10 fixed-seed mismatch samples | 0.29 to 0.98 LSB, mean 0.70, sigma 0.25, mean + 3 sigma 1.45 LSB | | | arrival with --samples 10, commit 3451427, word 62 |
 
 The fine INL of the nominal run is far inside its 1 LSB row, but under mismatch it follows stage sigma, which misses its row: mean plus three sigma of the ten samples is 1.45 LSB, the datasheet's figure until stage sigma is mended. Each block's shortest bench was also run at the crossings of the ranges (`doc/crossings.md`): the string's taps are coarse where three of them need their code. The repairs of the review of the first landing, T1 to T11, are in `doc/design_review.rst`, and every row that is not met stands in `signoff/pending` with its figure and reason, which CI prints.
@@ -144,7 +144,7 @@ Analysis time of one run as ngspice reported it in that CI run, beside six other
 | arrival, with the selector deck's search first | 3 | about 6 min | the search is about 4 min of it, 17 s a step with the DAC in the deck |
 | mismatch | 30 samples at tt | about 18 s a sample | |
 | selector_late, dac_kickback, dac, supply_step | 3 each | about 11, 10, 4 and 5 min | design runs of the same benches |
-| systematic (core with both interpolators, no logic) | 3 | 288 to 401 s of analysis, 408 to 491 s of CPU in all, 3.9 to 4.6 GB | design runs of commit d40d70a, two at once |
+| systematic (core with both interpolators, no logic) | 3 | 317 to 453 s of analysis, 459 to 543 s of CPU in all, 3.8 to 4.6 GB | design runs of commit 0ca63e9, two at once |
 | faults (arrival at three corners on each patched copy, logic bench) | 3 | 631 s in all, after the rows | |
 | tile signoff (DRC, LVS, extraction, 30 samples, fault) | 1 | about 1.5 min | |
 

@@ -20,7 +20,7 @@ The bench is `signoff sim signoff/aldvern.toml systematic --corner X`, a command
 | ff1_skew_ps, ff2_skew_ps | START clock less STOP clock at CLK and at CLKD, edges three periods apart |
 | aligner_rise_skew_ps, aligner_fall_skew_ps | largest skew of y against yb over the four aligners, on the launch and after the clear |
 
-A run costs 288 to 401 s of analysis and 408 to 491 s of CPU in all (two runs at once), and holds 3.9 to 4.6 GB, about as much as a whole-macro conversion, since both interpolators are complete. It refuses a STOP that launches while the START lines are still in flight.
+A run costs 317 to 453 s of analysis and 459 to 543 s of CPU in all (two runs at once beside other work), and holds 3.8 to 4.6 GB, about as much as a whole-macro conversion, since both interpolators are complete. It refuses a STOP that launches while the START lines are still in flight.
 
 ## Failure and fix
 
@@ -32,18 +32,20 @@ The first runs (commit 5af7b7c) read the START count low at every corner:
 | ss_1v71_m20 | -0.458 LSB | -0.454 LSB | -0.004 LSB | 18.2 ps |
 | ff_1v89_85 | -0.303 LSB | -0.316 LSB | +0.013 LSB | 12.7 ps |
 
-The fast launches of the two sides agreed within the 0.1 ps that the records print, and the CLKD edges at the two FF2s within 0.05 ps. The START slow launch came late because start_q, the START event latch output, also drives the data input of the STOP event latch, which the core arms from it, while stop_q drives nothing outside its interpolator. The extra gate load slows the q edge that starts the slow path.
+The fast launches of the two sides agreed within the 0.1 ps that those records printed (absolute times; the deck now prints each side's times from its own event), and the CLKD edges at the two FF2s within 0.05 ps. The START slow launch came late because start_q, the START event latch output, also drives the data input of the STOP event latch, which the core arms from it, while stop_q drives nothing outside its interpolator. The extra gate load slows the q edge that starts the slow path.
 
-aldvern_core now puts an idle event latch on stop_q: an sdff with its data on stop_q, its clock on vss and its clear on clear_p_n, which is the state of the STOP latch while it waits for STOP. Its clock never rises, so its output stays cleared. Its idle current was not measured. The runs of commit d40d70a read:
+aldvern_core now puts an idle event latch on stop_q: an sdff with its data on stop_q, its clock on vss and its clear on clear_p_n, which is the state of the STOP latch while it waits for STOP. Its clock never rises, so its output stays cleared. One sdff held so draws 2.0 to 2.5 nA at tt and 0.31 to 0.36 uA at ff_1v89_85, leakage only (a scratch deck of the one cell, signoff sim). Its clear input loads clear_p_n, so the STOP side's falling edges after a clear come 5 to 9 ps later than the START side's. The runs of commit 0ca63e9 read:
 
-| Corner | offset_lsb | launch part | threshold part | ff2_skew_ps | aligner_rise_skew_ps | aligner_fall_skew_ps | CPU of the run |
+| Corner | offset_lsb | launch part | threshold part | ff1_skew_ps, ff2_skew_ps | aligner_rise_skew_ps | aligner_fall_skew_ps | CPU of the run |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0002 LSB | +0.0018 LSB | -0.0016 LSB | -0.04 ps | 2.26 ps | 0.9 ps | 408 s |
-| ss_1v71_m20 | 0.0001 LSB | +0.0004 LSB | -0.0003 LSB | -0.05 ps | 0.4 ps | 6.6 ps | 491 s |
-| ff_1v89_85 | 0.0001 LSB | -0.0010 LSB | +0.0011 LSB | -0.04 ps | 2.7 ps | 1.9 ps | 474 s |
+| tt | 0.00023 LSB | +0.00054 LSB | -0.00031 LSB | 0, 0 | 2.27 ps | 0.85 ps | 459 s |
+| ss_1v71_m20 | 0.00016 LSB | +0.00038 LSB | -0.00022 LSB | 0, 0 | 0.39 ps | 6.63 ps | 526 s |
+| ff_1v89_85 | 0.00014 LSB | +0.00018 LSB | -0.00004 LSB | 0, 0 | 2.65 ps | 1.90 ps | 543 s |
 
-The threshold parts of the first runs followed from the unequal launch intervals, since the thresholds move slightly with the time between the launches; with equal intervals they vanish. Overlapping flights do move them: with STOP one period after START, launched while the START lines still ran (run.tcl with `-param interval_periods=1` from a scratch configuration at tt, commit 5430683, before the measure refused such runs), the STOP thresholds lay 0.019 LSB earlier and the offset read 0.017 LSB. One flight's effect on the next is the kickback row's, so the row's bench keeps the flights apart.
+Both interpolators and both clock branches are the same subcircuits with the same estimated wire loads, so the clock skews read zero to the 0.01 ps that the records print, and what is left of the offset is numerical. The routed wires of the macro are not drawn, so their imbalance is not in these figures.
 
-The largest falling-edge skew is that of the slow pair, where yb rises 6.6 ps after y falls at ss_1v71_m20. The falling edges end a conversion and carry no time, since the samplers take rising edges only, so no row reads it. The rising pair skews here are those of the slow_pair_skew and fast_pair_skew rows, now for both sides.
+The threshold parts of the first runs vanished with the fix, so they came from the unequal launch intervals, since the thresholds move slightly with the time between the launches. Overlapping flights do move them: with STOP one period after START, launched while the START lines still ran (run.tcl with `-param interval_periods=1` from a scratch configuration at tt, commit 5430683, before the measure refused such runs), the STOP thresholds lay 0.019 LSB earlier and the offset read 0.017 LSB. One flight's effect on the next is the kickback row's, so the row's bench keeps the flights apart.
 
-The fix moves the whole-macro code up by about a third of an LSB. The convert bench was not run again with it.
+The largest falling-edge skew is that of the slow pair, where yb rises 6.5 to 6.6 ps after y falls at ss_1v71_m20. The falling edges end a conversion and carry no time, since the samplers take rising edges only, so no row reads it. The rising pair skews here are those of the slow_pair_skew and fast_pair_skew rows, now for both sides.
+
+The fix moves the whole-macro code up by 0.30 to 0.46 LSB, the figures of the first runs. The convert bench was not run again with it.
