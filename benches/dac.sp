@@ -304,9 +304,6 @@ if phase = 5
     let step_worst = step_down
   end
   let step = slope*step_worst*final_d/120*100
-  let string_ua = string_current*1e6
-  let supply_ua = dac_current*1e6
-  let tap_error_mv = tap_error*1e3
   let vctrl_trimmed = taps[final_code]
   echo "span_pct = $&span"
   echo "span_low_pct = $&span_low"
@@ -315,10 +312,26 @@ if phase = 5
   echo "code_120 = $&final_code"
   echo "excess_at_code_ps = $&final_d"
   echo "vctrl_at_code = $&vctrl_trimmed"
-  echo "string_ua = $&string_ua"
-  echo "dac_supply_ua = $&supply_ua"
-  echo "tap_error_mv = $&tap_error_mv"
 end
+
+* With 120 ps outside the span no code and no step exist, but the span still has its ends, and a
+* span below or above 120 ps that comes out negative says by how much the target is missed.
+if (phase = 9) & (d_shortest > 0) & (d_longest > 0)
+  let span = (d_longest - d_shortest)/120*100
+  let span_low = (120 - d_shortest)/120*100
+  let span_high = (d_longest - 120)/120*100
+  echo "span_pct = $&span"
+  echo "span_low_pct = $&span_low"
+  echo "span_high_pct = $&span_high"
+end
+
+* string current and tap error
+let string_ua = string_current*1e6
+let supply_ua = dac_current*1e6
+let tap_error_mv = tap_error*1e3
+echo "string_ua = $&string_ua"
+echo "dac_supply_ua = $&supply_ua"
+echo "tap_error_mv = $&tap_error_mv"
 echo "failures = $&failures"
 .endc
 

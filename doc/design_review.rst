@@ -151,7 +151,7 @@ The first landing's sign-off runs were read against the plan; the failing cases 
    * - T7
      - Stage sigma read 2.68 ps against R10's 2.42 ps budget, channel 0 only, on decoupling the design does not use.
      - moderate
-     - The mismatch bench prints all three channels and feeds them through the trim DAC's own decoupling network: 3.34, 3.03 and 3.03 ps at tt, over both the 2.42 ps budget and the 3.0 ps row. Larger keeper switches gave 2.90, 3.36 and 3.17 ps but slowed each stage by 62 ps and were not kept (``doc/notes/stage-sigma-budget.md``). Open and listed.
+     - The mismatch bench prints all three channels and feeds them through the trim DAC's own decoupling network: 3.34, 3.03 and 3.03 ps at tt, over both the 2.42 ps budget and the 3.0 ps row. Larger keeper switches gave 2.90, 3.36 and 3.17 ps but slowed each stage by 62 ps and were not kept (``doc/notes/stage-sigma-budget.md``). With the extracted tile, and the cells sized for its wires (starving devices twice as wide), the macro's bench reads 2.69, 3.41 and 2.64 ps at tt (``signoff run`` on commit 89b475d), so the locked row is met in channel 0 and the tile's own bench reads 2.90, 3.04 and 3.39 ps; the 2.42 ps budget is missed in every channel. Open and listed.
      - ``stage_sigma``; ``stage_sigma_budget0`` to ``2`` (pending)
    * - T8
      - Kickback over a whole line read 0.088 to 0.124 LSB against 0.05.
@@ -161,12 +161,12 @@ The first landing's sign-off runs were read against the plan; the failing cases 
    * - T9
      - Channel 1's launch offset read 1.23 LSB at ss_1v71_m20.
      - moderate
-     - Launch offsets are made on the fast side (launch1 and launch2 on the fast lines, fixed cells on the slow ones): channel 1 reads 0.95 to 0.99 LSB, channel 2 1.95 to 2.12 LSB over the corners (arrival runs on the words of ``trim/``). Channel 2 at ss_1v71_m20 stays open and listed.
+     - Launch offsets are made on the fast side (launch1 and launch2 on the fast lines, fixed cells on the slow ones): on the extracted tile, with the launch cells sized again for the wider fixed cell, channel 1 reads 0.93, 0.71 and 1.04 LSB and channel 2 1.94, 1.58 and 2.06 LSB at tt, ss_1v71_m20 and ff_1v89_85 (arrival runs on commit c42113c). At ss_1v71_m20, where the word sits at the top of the DAC's span, the starved launch cells run ahead of the fixed cell; both offsets there stay open and listed.
      - Project rows ``launch_offset1`` and ``launch_offset2`` (the second pending)
    * - T10
      - Omega had three figures on record, 7.97 LSB at ss_1v71_m20 against 8.
      - minor
-     - Omega is measured in the arrival bench, where the thresholds are: the selector deck finds the latest event that FF1 takes and the arrival flight is moved to it, so Omega - phi comes from one fit, 7.06, 6.67 and 7.14 LSB at tt, ss_1v71_m20 and ff_1v89_85. Doubling the CLKD buffer made CLKD 3.7 ps later, so the buffer stays. Fixed; the README keeps this one figure.
+     - Omega is measured in the arrival bench, where the thresholds are: the selector deck finds the latest event that FF1 takes and the arrival flight is moved to it, so Omega - phi comes from one fit. Doubling the CLKD buffer made CLKD 3.7 ps later, so that buffer stayed; on the extracted tile Omega - phi fell to 4.4 to 4.6 LSB, and two small inverters at the head of the buffer put it at 6.28, 6.96 and 5.72 LSB at tt, ss_1v71_m20 and ff_1v89_85 (``signoff run`` on commit 89b475d). Fixed; the README keeps this one figure.
      - Project row ``omega``
    * - T11
      - The selector benches biased VCTRLP0 through a 6.5 um copy of a 4.6 um mirror; the mismatch bench held VCTRL on sources.
