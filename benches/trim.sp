@@ -11,12 +11,14 @@ trim: the whole macro on transistors with its logic in the loop, one raw count a
 * trim/trim.tcl runs this deck in one ngspice session and sets these parameters with
 * alterparam before each run. No parameter is named like a node, since ngspice rewrites
 * such a node on the long call lines.
-* The CLK edge at 13.025 ns selects START, so START at 12.905 ns is 120 ps early.
-.param start_ns=12.905
+* The logic arms on the CLK edge at 1 ns, the first after reset, START follows the edge at
+* 5 ns, and the edge at 9.025 ns selects it, so START at 8.905 ns is 120 ps early.
+.param start_ns=8.905
 .param mode_bit0=1
 .param mode_bit1=0
-.param flight_from_ns=12.805
-.param flight_pulses=300
+.param flight_from_ns=8.805
+.param flight_step_ps=5
+.param flight_pulses=150
 .param word0_bit0=0 word0_bit1=0 word0_bit2=0 word0_bit3=0 word0_bit4=0 word0_bit5=0 word0_bit6=0
 .param word1_bit0=0 word1_bit1=0 word1_bit2=0 word1_bit3=0 word1_bit4=0 word1_bit5=0 word1_bit6=0
 .param word2_bit0=0 word2_bit1=0 word2_bit2=0 word2_bit3=0 word2_bit4=0 word2_bit5=0 word2_bit6=0
@@ -27,14 +29,16 @@ vlogic logic_supply 0 {vddd}
 vpins pin_supply 0 {vdd}
 vlogic_pins logic_pin_supply 0 {vddd}
 
-* pins; reset ends before the CLK edge at 5 ns, which arms the logic, and STOP stays low
+* pins; STOP stays low
 vclock clock_source 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 xclock_pin clock_source clk pin_supply 0 pin_driver
 vstart start_source 0 pulse(0 {vdd} {start_ns*1n} 50p 50p 1n 1u)
 xstart_pin start_source start pin_supply 0 pin_driver
 vstop stop_source 0 0
 xstop_pin stop_source stop pin_supply 0 pin_driver
-vreset reset_source 0 pwl(0 0 2n 0 2.05n {vddd})
+* Reset falls at 0.1 ns rather than starting low: the cosimulated logic acts on the falling edge
+* only, and no clock edge comes before the release to reset it either.
+vreset reset_source 0 pwl(0 {vddd} 0.1n {vddd} 0.15n 0 0.5n 0 0.55n {vddd})
 xreset_pin reset_source rst_n logic_pin_supply 0 pin_driver
 vmode0 mode0_source 0 {mode_bit0*vddd}
 xmode0_pin mode0_source mode_0 logic_pin_supply 0 pin_driver
@@ -131,10 +135,10 @@ xlogic logic_supply 0 clk rst_n mode_0 mode_1 fired_s fired_p
 + clear_s_n clear_p_n code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10
 + code_11 code_12 valid overflow aldvern_logic
 
-* Steps are held to 5 ps while the lines that set the count are in flight: the corners
-* of this source every 5 ps are breakpoints. At 20 ps the arrival bench read the LSB
-* 0.36 % short of its 5 ps value, and at 10 ps 0.07 % short.
-vflight flight 0 pulse(0 1 {flight_from_ns*1n} 5p 5p 5p 20p {flight_pulses})
+* Steps are held short while the lines that set the count are in flight: the corners of
+* this source, every flight_step_ps, are breakpoints, and ngspice starts each step after a
+* breakpoint at a tenth of the spacing and doubles it at most, so no step exceeds 0.4 of it.
+vflight flight 0 pulse(0 1 {flight_from_ns*1n} {flight_step_ps*1p} {flight_step_ps*1p} {flight_step_ps*1p} {4*flight_step_ps*1p} {flight_pulses})
 rflight flight 0 1k
 
 .save valid fired_s code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10 code_11 code_12 logic_supply

@@ -4,14 +4,16 @@ source [file join $root benches kit_bins.tcl]
 source [file join $root trim search.tcl]
 source [file join $root trim codes.tcl]
 
-# timing of benches/trim.sp: the CLK edge that selects START, and the end of a run
-set edge_ns 13.025
-set end_ns 30.0
+# timing of benches/trim.sp: the CLK edge that selects START, the read of CODE after
+# VALID, and a limit on a run that never raises VALID
+set edge_ns 9.025
 set read_after_ns 0.5
+set limit_ns 34.0
 # FIRED_S rose 1.36 ns after the edge at tt, and the fast lines start a little later
 # and pass a stage in 52 to 76 ps over the corners
 set launch_ns 2.0
 set stage_ns 0.085
+set flight_step_ps 5.0
 
 set jobs 2
 set limit ""
@@ -31,6 +33,7 @@ foreach {key value} $options {
         -low {set low $value}
         -tested {set tested $value}
         -resolution {set trim::resolution_ps $value}
+        -flight-step {set flight_step_ps $value}
         default {fail "unknown option $key"}
     }
 }
@@ -148,18 +151,30 @@ set conversion 0
 set cpu_total 0.0
 set points_total 0
 
-proc conversion_commands {number request} {
-    global edge_ns end_ns read_after_ns launch_ns stage_ns
+set saved [list valid fired_s logic_supply]
+for {set bit 0} {$bit < 13} {incr bit} {lappend saved code_$bit}
+
+# flight window of a conversion, in ns: from just before START until the fast lines
+# have passed four stages beyond the level that the conversion decides on
+proc flight_window {request} {
+    global edge_ns launch_ns stage_ns
     lassign $request channel words start_ps level
-    set start_ns [expr {$edge_ns - 0.025 + $start_ps / 1000.0}]
-    set from_ns [expr {$start_ns - 0.1}]
     if {$level eq ""} {set level 36}
-    set to_ns [expr {$edge_ns + $launch_ns + ($level + 4) * $stage_ns}]
-    set pulses [expr {int(ceil(($to_ns - $from_ns) / 0.02))}]
+    set start_ns [expr {$edge_ns - 0.025 + $start_ps / 1000.0}]
+    return [list $start_ns [expr {$start_ns - 0.1}] [expr {$edge_ns + $launch_ns + ($level + 4) * $stage_ns}]]
+}
+
+# A run stops once VALID rises; the second part reads CODE a little later.
+proc conversion_commands {number request} {
+    global limit_ns flight_step_ps saved
+    lassign $request channel words
+    lassign [flight_window $request] start_ns from_ns to_ns
+    set pulses [expr {int(ceil(($to_ns - $from_ns) / (4.0 * $flight_step_ps / 1000.0)))}]
     set mode [expr {$channel + 1}]
     set commands [list \
         [format "alterparam start_ns=%.6f" $start_ns] \
         [format "alterparam flight_from_ns=%.6f" $from_ns] \
+        "alterparam flight_step_ps=$flight_step_ps" \
         "alterparam flight_pulses=$pulses" \
         "alterparam mode_bit0=[expr {$mode & 1}]" \
         "alterparam mode_bit1=[expr {($mode >> 1) & 1}]"]
@@ -168,26 +183,51 @@ proc conversion_commands {number request} {
             lappend commands "alterparam word${index}_bit$bit=[expr {($word >> $bit) & 1}]"
         }
     }
+    # delete all drops the deck's saves as well, so they are given again
+    lappend commands reset "option klu" "delete all" "save [join $saved]" \
+        "stop when v(valid) > 0.9" "tran 10p ${limit_ns}n 0 1n" \
+        "meas tran fired$number when v(fired_s)=0.9 rise=1" \
+        "meas tran valid$number when v(valid)=0.9 rise=1" \
+        "echo record valid $number \$&fired$number \$&valid$number"
+    return $commands
+}
+
+proc read_commands {number request valid} {
+    global read_after_ns
+    lassign [flight_window $request] start_ns from_ns to_ns
+    set read [expr {$valid + $read_after_ns * 1e-9}]
     set code "(v(code_0)"
     for {set bit 1} {$bit < 13} {incr bit} {append code " + [expr {1 << $bit}]*v(code_$bit)"}
     append code ")/v(logic_supply)"
-    lappend commands reset "option klu" "tran 10p ${end_ns}n 0 1n" \
-        "meas tran fired$number when v(fired_s)=0.9 rise=1" \
-        "meas tran valid$number when v(valid)=0.9 rise=1" \
-        "let read$number = valid$number + ${read_after_ns}n" \
+    return [list "delete all" [format "stop when time > %.6e" $read] resume \
         "let volts$number = $code" \
-        "meas tran code$number find volts$number at=\$&read$number" \
-        "echo record conversion $number \$&fired$number \$&valid$number \$&code$number" \
-        "rusage all" "destroy all"
-    return $commands
+        [format "meas tran code$number find volts$number at=%.6e" $read] \
+        [format "let before$number = mean(time lt %.6e)*length(time)" [expr {$from_ns * 1e-9}]] \
+        [format "let through$number = mean(time lt %.6e)*length(time)" [expr {$to_ns * 1e-9}]] \
+        "echo record conversion $number \$&code$number \$&before$number \$&through$number" \
+        "rusage all" "destroy all"]
+}
+
+proc valid_result {number request lines} {
+    set record ""
+    foreach line $lines {
+        if {[regexp "^record valid $number (\\S+) (\\S+)\$" [string trim $line] -> fired valid]} {
+            set record [list $fired $valid]
+        }
+    }
+    if {$record eq "" || ![string is double -strict [lindex $record 0]] || ![string is double -strict [lindex $record 1]]} {
+        set errors [lsearch -all -inline -regexp $lines {(?i)error}]
+        fail "conversion $number ([lrange $request 0 2]) raised no FIRED_S or VALID by $::limit_ns ns: [join $errors {; }]"
+    }
+    return $record
 }
 
 proc conversion_result {number request lines} {
     set record ""
     set points ""
     foreach line $lines {
-        if {[regexp "^record conversion $number (\\S+) (\\S+) (\\S+)\$" [string trim $line] -> fired valid code]} {
-            set record [list $fired $valid $code]
+        if {[regexp "^record conversion $number (\\S+) (\\S+) (\\S+)\$" [string trim $line] -> code before through]} {
+            set record [list $code $before $through]
         }
         regexp {^Accepted timepoints = (\d+)} [string trim $line] -> points
     }
@@ -195,13 +235,16 @@ proc conversion_result {number request lines} {
         set errors [lsearch -all -inline -regexp $lines {(?i)error}]
         fail "conversion $number ([lrange $request 0 2]) gave no code: [join $errors {; }]"
     }
-    lassign $record fired valid volts
     foreach value $record {
         if {![string is double -strict $value]} {fail "conversion $number: unreadable record $record"}
     }
+    if {$points eq ""} {fail "conversion $number: no count of accepted points"}
+    lassign $record volts before through
     set code [expr {int(round($volts))}]
     if {abs($volts - $code) > 0.1} {fail "conversion $number: CODE pins not at logic levels ($volts)"}
-    return [list $code $fired $valid $points]
+    set before [expr {int(round($before))}]
+    set through [expr {int(round($through))}]
+    return [list $code $points $before [expr {$through - $before}] [expr {$points - $through}]]
 }
 
 # the macro for trim::convert: requests spread over the sessions, in rounds
@@ -221,16 +264,24 @@ proc spice_convert {requests} {
             lappend numbers $conversion
         }
         set outputs [session_wait $used]
+        set times {}
         foreach request $batch index $used number $numbers lines $outputs {
-            lassign [conversion_result $number $request $lines] code fired valid points
+            set record [valid_result $number $request $lines]
+            lappend times $record
+            session_send $index [read_commands $number $request [lindex $record 1]]
+        }
+        set outputs [session_wait $used]
+        foreach request $batch index $used number $numbers lines $outputs record $times {
+            lassign $record fired valid
+            lassign [conversion_result $number $request $lines] code points before flight after
             set cpu [cpu_seconds [dict get $sessions $index process]]
             set spent [expr {$cpu - [dict get $sessions $index cpu]}]
             dict set sessions $index cpu $cpu
             set cpu_total [expr {$cpu_total + $spent}]
-            if {$points ne ""} {incr points_total $points}
-            puts [format "conversion %d: channel %d words %s START %.3f ps, count %d, FIRED_S %.4f ns, VALID %.4f ns, %s points, %.0f CPU s" \
+            incr points_total $points
+            puts [format "conversion %d: channel %d words %s START %.3f ps, count %d, FIRED_S %.4f ns, VALID %.4f ns, %d points (%d before the flight window, %d in it, %d after), %.0f CPU s" \
                 $number [lindex $request 0] [lindex $request 1] [lindex $request 2] $code \
-                [expr {$fired * 1e9}] [expr {$valid * 1e9}] $points $spent]
+                [expr {$fired * 1e9}] [expr {$valid * 1e9}] $points $before $flight $after $spent]
             flush stdout
             lappend codes $code
         }

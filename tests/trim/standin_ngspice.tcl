@@ -7,6 +7,9 @@ fconfigure stdout -buffering line
 while {[gets stdin line] >= 0} {
     puts "ngspice -> $line"
     if {[regexp {^alterparam (\w+)=(\S+)$} $line -> name value]} {set parameter($name) $value}
+    if {[regexp {^echo record valid (\d+)} $line -> number]} {
+        puts "record valid $number 1.04e-08 2.51e-08"
+    }
     if {[regexp {^echo record conversion (\d+)} $line -> number]} {
         set words {}
         foreach channel {0 1 2} {
@@ -15,8 +18,8 @@ while {[gets stdin line] >= 0} {
             lappend words $word
         }
         set channel [expr {$parameter(mode_bit0) + 2 * $parameter(mode_bit1) - 1}]
-        set start [expr {($parameter(start_ns) - 13.0) * 1000.0}]
-        puts "record conversion $number 1.4e-08 2.91e-08 [standin::count $channel $words $start]"
+        set start [expr {($parameter(start_ns) - 9.0) * 1000.0}]
+        puts "record conversion $number [standin::count $channel $words $start] 1000 2000"
         puts "Accepted timepoints = 3000"
     }
     if {$line eq "echo @@done"} {puts "@@done"}
