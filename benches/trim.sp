@@ -8,9 +8,10 @@ trim: the whole macro on transistors with its logic in the loop, one raw count a
 .include $ROOT/spice/aldvern_logic.spice
 .include $ROOT/benches/drivers.spice
 
-* trim/trim.tcl runs this deck in one ngspice session and sets these parameters with
-* alterparam before each run. No parameter is named like a node, since ngspice rewrites
-* such a node on the long call lines.
+* trim/trim.tcl runs this deck in one ngspice session and sets vstart, vflight, the mode
+* and the trim sources with alter before each run; these parameters give only their first
+* values. No parameter is named like a node, since ngspice rewrites such a node on the long
+* call lines.
 * The logic arms on the CLK edge at 1 ns, the first after reset, START follows the edge at
 * 5 ns, and the edge at 9.025 ns selects it, so START at 8.905 ns is 120 ps early.
 .param start_ns=8.905

@@ -95,7 +95,7 @@ proc session_open {index} {
     fconfigure $log -buffering line
     dict set sessions $index [dict create channel $channel process [pid $channel] log $log lines {} done 0 cpu 0.0]
     fileevent $channel readable [list session_read $index]
-    session_send $index [list "set num_threads=1" "option klu"]
+    session_send $index [list "set num_threads=1" "option klu" "print @vanalog\[dc\]" "print @vlogic\[dc\]"]
 }
 
 proc session_read {index} {
@@ -164,27 +164,29 @@ proc flight_window {request} {
     return [list $start_ns [expr {$start_ns - 0.1}] [expr {$edge_ns + $launch_ns + ($level + 4) * $stage_ns}]]
 }
 
-# A run stops once VALID rises; the second part reads CODE a little later.
+# Each run sets its sources with alter, which a new transient takes up without the reset
+# that alterparam needs, since a reset expands and parses the whole macro again. A run
+# stops once VALID rises; read_commands reads CODE a little later.
 proc conversion_commands {number request} {
-    global limit_ns flight_step_ps saved
+    global limit_ns flight_step_ps saved supply logic_supply
     lassign $request channel words
     lassign [flight_window $request] start_ns from_ns to_ns
-    set pulses [expr {int(ceil(($to_ns - $from_ns) / (4.0 * $flight_step_ps / 1000.0)))}]
+    set step [expr {$flight_step_ps * 1e-12}]
+    set pulses [expr {int(ceil(($to_ns - $from_ns) * 1e-9 / (4.0 * $step)))}]
     set mode [expr {$channel + 1}]
     set commands [list \
-        [format "alterparam start_ns=%.6f" $start_ns] \
-        [format "alterparam flight_from_ns=%.6f" $from_ns] \
-        "alterparam flight_step_ps=$flight_step_ps" \
-        "alterparam flight_pulses=$pulses" \
-        "alterparam mode_bit0=[expr {$mode & 1}]" \
-        "alterparam mode_bit1=[expr {($mode >> 1) & 1}]"]
+        [format "alter @vstart\[pulse\] = \[ 0 %s %.6e 50p 50p 1n 1u \]" $supply [expr {$start_ns * 1e-9}]] \
+        [format "alter @vflight\[pulse\] = \[ 0 1 %.6e %.6e %.6e %.6e %.6e %d \]" \
+            [expr {$from_ns * 1e-9}] $step $step $step [expr {4.0 * $step}] $pulses] \
+        "alter vmode0 dc = [expr {$mode & 1 ? $logic_supply : 0}]" \
+        "alter vmode1 dc = [expr {$mode & 2 ? $logic_supply : 0}]"]
     foreach index {0 1 2} word $words {
         for {set bit 0} {$bit < 7} {incr bit} {
-            lappend commands "alterparam word${index}_bit$bit=[expr {($word >> $bit) & 1}]"
+            lappend commands "alter vtrim${index}_$bit dc = [expr {($word >> $bit) & 1 ? $supply : 0}]"
         }
     }
     # delete all drops the deck's saves as well, so they are given again
-    lappend commands reset "option klu" "delete all" "save [join $saved]" \
+    lappend commands "delete all" "save [join $saved]" \
         "stop when v(valid) > 0.9" "tran 10p ${limit_ns}n 0 1n" \
         "meas tran fired$number when v(fired_s)=0.9 rise=1" \
         "meas tran valid$number when v(valid)=0.9 rise=1" \
@@ -297,6 +299,12 @@ foreach index [dict keys $sessions] lines $loaded {
         if {[regexp -nocase {^\s*error|fatal|unknown subckt} $line]} {
             fail "ngspice could not load trim.sp: $line (see session$index.log)"
         }
+    }
+    foreach {name pattern} {supply {^@vanalog\[dc\] = (\S+)$} logic_supply {^@vlogic\[dc\] = (\S+)$}} {
+        set value ""
+        foreach line $lines {regexp $pattern [string trim $line] -> value}
+        if {![string is double -strict $value] || $value <= 0} {fail "session $index printed no $name voltage"}
+        set $name [format %.4f $value]
     }
     set cpu [cpu_seconds [dict get $sessions $index process]]
     dict set sessions $index cpu $cpu

@@ -2,11 +2,14 @@
 # sends with the count of the stand-in case named in TRIM_STANDIN.
 source [file join [file dirname [info script]] standin.tcl]
 standin::load $env(TRIM_STANDIN)
-array set parameter {}
+array set level {}
+set start_s ""
 fconfigure stdout -buffering line
 while {[gets stdin line] >= 0} {
     puts "ngspice -> $line"
-    if {[regexp {^alterparam (\w+)=(\S+)$} $line -> name value]} {set parameter($name) $value}
+    if {[regexp {^print @v(analog|logic)\[dc\]$} $line -> supply]} {puts "@v$supply\[dc\] = 1.800000e+00"}
+    if {[regexp {^alter (v\w+) dc = (\S+)$} $line -> source value]} {set level($source) [expr {$value > 0.9}]}
+    if {[regexp {^alter @vstart\[pulse\] = \[ \S+ \S+ (\S+) } $line -> start_s]} {}
     if {[regexp {^echo record valid (\d+)} $line -> number]} {
         puts "record valid $number 1.04e-08 2.51e-08"
     }
@@ -14,11 +17,11 @@ while {[gets stdin line] >= 0} {
         set words {}
         foreach channel {0 1 2} {
             set word 0
-            for {set bit 0} {$bit < 7} {incr bit} {incr word [expr {$parameter(word${channel}_bit$bit) << $bit}]}
+            for {set bit 0} {$bit < 7} {incr bit} {incr word [expr {$level(vtrim${channel}_$bit) << $bit}]}
             lappend words $word
         }
-        set channel [expr {$parameter(mode_bit0) + 2 * $parameter(mode_bit1) - 1}]
-        set start [expr {($parameter(start_ns) - 9.0) * 1000.0}]
+        set channel [expr {$level(vmode0) + 2 * $level(vmode1) - 1}]
+        set start [expr {($start_s * 1e9 - 9.0) * 1000.0}]
         puts "record conversion $number [standin::count $channel $words $start] 1000 2000"
         puts "Accepted timepoints = 3000"
     }
