@@ -18,8 +18,7 @@ trim: the whole macro on transistors with its logic in the loop, one raw count a
 .param mode_bit0=1
 .param mode_bit1=0
 .param flight_from_ns=8.805
-.param flight_step_ps=5
-.param flight_pulses=150
+.param flight_ns=2.8
 .param word0_bit0=0 word0_bit1=0 word0_bit2=0 word0_bit3=0 word0_bit4=0 word0_bit5=0 word0_bit6=0
 .param word1_bit0=0 word1_bit1=0 word1_bit2=0 word1_bit3=0 word1_bit4=0 word1_bit5=0 word1_bit6=0
 .param word2_bit0=0 word2_bit1=0 word2_bit2=0 word2_bit3=0 word2_bit4=0 word2_bit5=0 word2_bit6=0
@@ -136,11 +135,17 @@ xlogic logic_supply 0 clk rst_n mode_0 mode_1 fired_s fired_p
 + clear_s_n clear_p_n code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10
 + code_11 code_12 valid overflow aldvern_logic
 
-* Steps are held short while the lines that set the count are in flight: the corners of
-* this source, every flight_step_ps, are breakpoints, and ngspice starts each step after a
-* breakpoint at a tenth of the spacing and doubles it at most, so no step exceeds 0.4 of it.
-vflight flight 0 pulse(0 1 {flight_from_ns*1n} {flight_step_ps*1p} {flight_step_ps*1p} {flight_step_ps*1p} {4*flight_step_ps*1p} {flight_pulses})
+* Steps are held to 5 ps while the lines that set the count are in flight. Breakpoints
+* would do it at a cost: ngspice takes the step after each one at a tenth of the spacing and
+* in first order, so corners every 5 ps cost four points each. Instead two capacitors follow
+* a 28 GHz sine and cosine within the flight window, and their truncation error limits every
+* step there to 5 ps; trim/trim.tcl prints the longest. Outside the window the step is 1 ns.
+vflight flight 0 pulse(0 1 {flight_from_ns*1n} 50p 50p {flight_ns*1n} 1u)
 rflight flight 0 1k
+bflight_sin flight_sin 0 v = sin(6.283185307*28e9*time) * v(flight)
+cflight_sin flight_sin 0 1p
+bflight_cos flight_cos 0 v = cos(6.283185307*28e9*time) * v(flight)
+cflight_cos flight_cos 0 1p
 
 .save valid fired_s code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10 code_11 code_12 logic_supply
 .end

@@ -13,7 +13,6 @@ set limit_ns 34.0
 # and pass a stage in 52 to 76 ps over the corners
 set launch_ns 2.0
 set stage_ns 0.085
-set flight_step_ps 5.0
 
 set jobs 2
 set limit ""
@@ -33,7 +32,6 @@ foreach {key value} $options {
         -low {set low $value}
         -tested {set tested $value}
         -resolution {set trim::resolution_ps $value}
-        -flight-step {set flight_step_ps $value}
         default {fail "unknown option $key"}
     }
 }
@@ -168,16 +166,14 @@ proc flight_window {request} {
 # that alterparam needs, since a reset expands and parses the whole macro again. A run
 # stops once VALID rises; read_commands reads CODE a little later.
 proc conversion_commands {number request} {
-    global limit_ns flight_step_ps saved supply logic_supply
+    global limit_ns saved supply logic_supply
     lassign $request channel words
     lassign [flight_window $request] start_ns from_ns to_ns
-    set step [expr {$flight_step_ps * 1e-12}]
-    set pulses [expr {int(ceil(($to_ns - $from_ns) * 1e-9 / (4.0 * $step)))}]
     set mode [expr {$channel + 1}]
     set commands [list \
         [format "alter @vstart\[pulse\] = \[ 0 %s %.6e 50p 50p 1n 1u \]" $supply [expr {$start_ns * 1e-9}]] \
-        [format "alter @vflight\[pulse\] = \[ 0 1 %.6e %.6e %.6e %.6e %.6e %d \]" \
-            [expr {$from_ns * 1e-9}] $step $step $step [expr {4.0 * $step}] $pulses] \
+        [format "alter @vflight\[pulse\] = \[ 0 1 %.6e 50p 50p %.6e 1u \]" \
+            [expr {$from_ns * 1e-9}] [expr {($to_ns - $from_ns) * 1e-9}]] \
         "alter vmode0 dc = [expr {$mode & 1 ? $logic_supply : 0}]" \
         "alter vmode1 dc = [expr {$mode & 2 ? $logic_supply : 0}]"]
     foreach index {0 1 2} word $words {
@@ -206,8 +202,15 @@ proc read_commands {number request valid} {
         [format "meas tran code$number find volts$number at=%.6e" $read] \
         [format "let before$number = mean(time lt %.6e)*length(time)" [expr {$from_ns * 1e-9}]] \
         [format "let through$number = mean(time lt %.6e)*length(time)" [expr {$to_ns * 1e-9}]] \
-        "echo record conversion $number \$&code$number \$&before$number \$&through$number" \
-        "rusage all" "destroy all"]
+        "let last$number = length(time) - 1" \
+        "let previous$number = length(time) - 2" \
+        "let step$number = time\[1,\$&last$number\] - time\[0,\$&previous$number\]" \
+        [format "let inside$number = (time\[0,\$&previous$number\] gt %.6e) * (time\[0,\$&previous$number\] lt %.6e)" \
+            [expr {$start_ns * 1e-9}] [expr {$to_ns * 1e-9}]] \
+        "let longest$number = vecmax(step$number * inside$number)" \
+        "let points$number = length(time)" \
+        "echo record conversion $number \$&code$number \$&points$number \$&before$number \$&through$number \$&longest$number" \
+        "destroy all"]
 }
 
 proc valid_result {number request lines} {
@@ -226,12 +229,10 @@ proc valid_result {number request lines} {
 
 proc conversion_result {number request lines} {
     set record ""
-    set points ""
     foreach line $lines {
-        if {[regexp "^record conversion $number (\\S+) (\\S+) (\\S+)\$" [string trim $line] -> code before through]} {
-            set record [list $code $before $through]
+        if {[regexp "^record conversion $number (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\$" [string trim $line] -> code points before through longest]} {
+            set record [list $code $points $before $through $longest]
         }
-        regexp {^Accepted timepoints = (\d+)} [string trim $line] -> points
     }
     if {$record eq ""} {
         set errors [lsearch -all -inline -regexp $lines {(?i)error}]
@@ -240,13 +241,13 @@ proc conversion_result {number request lines} {
     foreach value $record {
         if {![string is double -strict $value]} {fail "conversion $number: unreadable record $record"}
     }
-    if {$points eq ""} {fail "conversion $number: no count of accepted points"}
-    lassign $record volts before through
+    lassign $record volts points before through longest
+    set points [expr {int(round($points))}]
     set code [expr {int(round($volts))}]
     if {abs($volts - $code) > 0.1} {fail "conversion $number: CODE pins not at logic levels ($volts)"}
     set before [expr {int(round($before))}]
     set through [expr {int(round($through))}]
-    return [list $code $points $before [expr {$through - $before}] [expr {$points - $through}]]
+    return [list $code $points $before [expr {$through - $before}] [expr {$points - $through}] $longest]
 }
 
 # the macro for trim::convert: requests spread over the sessions, in rounds
@@ -275,15 +276,15 @@ proc spice_convert {requests} {
         set outputs [session_wait $used]
         foreach request $batch index $used number $numbers lines $outputs record $times {
             lassign $record fired valid
-            lassign [conversion_result $number $request $lines] code points before flight after
+            lassign [conversion_result $number $request $lines] code points before flight after longest
             set cpu [cpu_seconds [dict get $sessions $index process]]
             set spent [expr {$cpu - [dict get $sessions $index cpu]}]
             dict set sessions $index cpu $cpu
             set cpu_total [expr {$cpu_total + $spent}]
             incr points_total $points
-            puts [format "conversion %d: channel %d words %s START %.3f ps, count %d, FIRED_S %.4f ns, VALID %.4f ns, %d points (%d before the flight window, %d in it, %d after), %.0f CPU s" \
+            puts [format "conversion %d: channel %d words %s START %.3f ps, count %d, FIRED_S %.4f ns, VALID %.4f ns, %d points (%d before the flight window, %d in it, %d after), longest step in flight %.2f ps, %.0f CPU s" \
                 $number [lindex $request 0] [lindex $request 1] [lindex $request 2] $code \
-                [expr {$fired * 1e9}] [expr {$valid * 1e9}] $points $before $flight $after $spent]
+                [expr {$fired * 1e9}] [expr {$valid * 1e9}] $points $before $flight $after [expr {$longest * 1e12}] $spent]
             flush stdout
             lappend codes $code
         }

@@ -22,8 +22,7 @@ while {[gets stdin line] >= 0} {
         }
         set channel [expr {$level(vmode0) + 2 * $level(vmode1) - 1}]
         set start [expr {($start_s * 1e9 - 9.0) * 1000.0}]
-        puts "record conversion $number [standin::count $channel $words $start] 1000 2000"
-        puts "Accepted timepoints = 3000"
+        puts "record conversion $number [standin::count $channel $words $start] 3000 1000 2000 4.9e-12"
     }
     if {$line eq "echo @@done"} {puts "@@done"}
     if {$line eq "quit"} break
