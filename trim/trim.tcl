@@ -162,15 +162,15 @@ proc flight_window {request} {
     return [list $start_ns [expr {$start_ns - 0.1}] [expr {$edge_ns + $launch_ns + ($level + 4) * $stage_ns}]]
 }
 
-# Each run sets its sources with alter, which a new transient takes up without the reset
-# that alterparam needs, since a reset expands and parses the whole macro again. A run
-# stops once VALID rises; read_commands reads CODE a little later.
+# Each run resets the circuit and then sets its sources with alter: without the reset, the
+# cosimulated logic of a second transient neither arms nor raises VALID. A run stops once
+# VALID rises; read_commands reads CODE a little later.
 proc conversion_commands {number request} {
     global limit_ns saved supply logic_supply
     lassign $request channel words
     lassign [flight_window $request] start_ns from_ns to_ns
     set mode [expr {$channel + 1}]
-    set commands [list \
+    set commands [list reset "option klu" \
         [format "alter @vstart\[pulse\] = \[ 0 %s %.6e 50p 50p 1n 1u \]" $supply [expr {$start_ns * 1e-9}]] \
         [format "alter @vflight\[pulse\] = \[ 0 1 %.6e 50p 50p %.6e 1u \]" \
             [expr {$from_ns * 1e-9}] [expr {($to_ns - $from_ns) * 1e-9}]] \
