@@ -54,9 +54,9 @@ The trim bench is a command bench that no row reads, so `signoff run` never runs
 | -probe 2 | also locate the level right of the word test, for the increment at the starting words |
 | -low {LEVEL OFFSET}, -tested {START COUNT} | a low level and a word test from an earlier probe |
 
-Each conversion is a transient of its own in one session. The words, START, MODE and the flight window are set on their sources with `alter`, which the next transient takes up without a reset, so the session keeps its parse and its mismatch draw and no conversion pays the 56 CPU s of a reset, which expands the whole macro again; the cosimulated logic starts from its initial state at every transient all the same (doc/notes/cosim-reset.md). RST_N falls at 0.1 ns and rises at 0.55 ns, the CLK edge at 1 ns arms the logic, START follows the edge at 5 ns, and the edge at 9.025 ns selects it, as in the convert bench (doc/notes/cosim-reset-edge.md). The run stops as soon as VALID rises, four periods after the selecting edge, then goes on to read CODE 0.5 ns later, and is dropped.
+Each conversion is a transient of its own in one session. It resets the circuit, which keeps the session's parse and its mismatch draw (doc/notes/cosim-reset.md) and costs about 56 CPU s of expansion, and then sets the words, START, MODE and the flight window on their sources with `alter`; without the reset the cosimulated logic of a second transient never arms (doc/notes/trim-cosim-no-reset.md). RST_N falls at 0.1 ns and rises at 0.55 ns, the CLK edge at 1 ns arms the logic, START follows the edge at 5 ns, and the edge at 9.025 ns selects it, as in the convert bench (doc/notes/cosim-reset-edge.md). The run stops as soon as VALID rises, four periods after the selecting edge, then goes on to read CODE 0.5 ns later, and is dropped.
 
-Conversions are not chained within one transient: after VALID the logic holds the clears low and waits five periods before it re-arms, so a second conversion in the same transient would cost 44 ns of simulated time from one selecting edge to the next, against about 26 ns for a fresh transient, which now costs no reset either.
+Conversions are not chained within one transient: after VALID the logic holds the clears low and waits five periods before it re-arms, so a second conversion in the same transient would cost 44 ns of simulated time from one selecting edge to the next, against about 26 ns for a fresh transient after a reset.
 
 The maximum step is 5 ps from 0.1 ns before START until 2 ns after the selecting edge plus 85 ps for each stage up to four beyond the level read, which leaves the fast lines that much margin (FIRED_S rose 1.36 ns after the edge at tt, and a fixed stage takes 52 to 76 ps over the corners), and 1 ns elsewhere. The 5 ps comes from the truncation error of two capacitors that follow a 28 GHz sine and cosine while the window is open, not from breakpoints, which restart every step in first order at a tenth of their spacing (doc/notes/trim-flight-step.md). At tt at word 77 on earlier cells the arrival bench's LSB read 41.611, 41.732 and 41.763 ps at maximum steps of 20, 10 and 5 ps. The differences fall fourfold as the step halves, so 5 ps is about 0.03% short of the converged value, against 0.1% at 10 ps, which would take the whole fit budget. At words 63 on the present cells the bench read 40.023 ps at 20 ps, 40.173 ps at 5 ps and 40.174 ps with the trim's limiter in place of the maximum step, so the limiter keeps the error of 5 ps, about 0.025%, within the 0.2% of the trim_residual row beside half a DAC step (0.135%) and the fit (about 0.03%).
 
