@@ -64,18 +64,19 @@ The maximum step is 5 ps from 0.1 ns before START until 2 ns after the selecting
 
 The probe at tt (`signoff sim signoff/aldvern.toml trim_probe --corner tt`, commit ee4b0c7, two sessions beside other work on the 8 cores) located channel 0's level 3 at -207.41 ps (-207.90 to -206.91 ps) at words 77 77 77 in ten conversions, and its word test at -3802.55 ps read 31 against level 33, so D at word 77 exceeds the target: the count puts it between 124.0 and 128.4 ps. A second probe from that level and test (`TRIM_OPTIONS='-probe 2 -low {3 -207.4075} -tested {-3802.547 31} -resolution 16 -limit 4'`, commit 6d63283) put level 31 between -3725.46 and -3710.04 ps in four conversions, so D at word 77 is 125.37 +- 0.28 ps, a period of 95.7 LSB and an LSB of 41.79 ps, about 16 fine steps of the DAC above the target. The probes ran on the cells of commit 3c8d6d7.
 
-The present deck was probed at tt on the cells last changed in commit 09f0a69, at words 63 63 63, beside other work that held 8 to 10 runnable processes on the 8 cores and pushed the machine into swap. The probe `signoff sim signoff/aldvern.toml trim_probe --corner tt` (commit 2c9fb34) read count 2 at START offsets of -120 and -200 ps and then stopped, since that deck set the sources of the second conversion of a session without a reset (doc/notes/trim-cosim-no-reset.md). A second probe (`TRIM_OPTIONS='-probe 2 -low {3 -240} -limit 3'`, commit d02e6f5) made the word test at -3835.14 ps from level 3 taken at -240 ps, the middle of the bracket that the first two counts leave (-280 to -200 ps), and read 32 against level 33, so D at word 63 lies above 119.84 ps as far as a level known to 40 ps can tell.
+The present deck was probed at tt on the cells last changed in commit 09f0a69, at words 63 63 63, beside other work that held 8 to 10 runnable processes on the 8 cores and pushed the machine into swap. The probe `signoff sim signoff/aldvern.toml trim_probe --corner tt` (commit 2c9fb34) read count 2 at START offsets of -120 and -200 ps and then stopped, since that deck set the sources of the second conversion of a session without a reset (doc/notes/trim-cosim-no-reset.md). A second probe (`TRIM_OPTIONS='-probe 2 -low {3 -240} -limit 3'`, commit d02e6f5) made the word test at -3835.14 ps from level 3 taken at -240 ps, the middle of the bracket that the first two counts leave (-280 to -200 ps), and read 32 against level 33, so D at word 63 lies above 119.84 ps as far as a level known to 40 ps can tell; its next two conversions, at -3790.46 and -3745.77 ps, also read 32, the first of them the second transient of its session after a reset.
 
 | Figure | Deck of commit ee4b0c7 | Present deck |
 |---|---|---|
 | loading one session (parse and expansion), CPU | 56 s and 101 s, the two side by side | 67 to 105 s, two side by side |
 | conversion at a low level | flight window 2.6 ns; 3,525 to 3,710 accepted points; 644 to 807 CPU s | window 3.1 ns; 2,926 and 2,973 points, of which 410 before the window, 1,738 and 1,786 in it and 777 after; 683 and 699 CPU s without a reset |
-| conversion at a high level | window 8.7 to 8.8 ns; 8,597 to 8,877 points; 1,356 to 1,456 CPU s (five conversions) | window 9.1 ns; 5,917 points, 248 before, 5,089 in it and 580 after; 1,480 CPU s without a reset (one conversion) |
+| conversion at a high level | window 8.7 to 8.8 ns; 8,597 to 8,877 points; 1,356 to 1,456 CPU s (five conversions) | window 9.0 to 9.1 ns; 5,830 to 5,917 points, 248 to 256 before, 4,994 to 5,089 in it and 580 or 581 after; 1,451 to 1,480 CPU s (three conversions, one of them after a reset) |
 | accepted points a ns in the flight window | about 840 | 560 to 580 |
 | longest step in the flight window | about 2.6 ps (breakpoints every 5 ps) | 2.40 to 2.64 ps |
 | simulated time of a run | 30 ns | VALID + 0.5 ns, 25.64 ns |
 | reset between conversions (expansion) | 56 CPU s | 56 CPU s |
 | memory | 4.0 GB a session | 4.2 GB a session |
+| the probes | 11 conversions in 8,830 CPU s and 85 min wall; 4 in 5,669 CPU s and 46 min | 2 conversions, then the stop; the second, 3 conversions (the word test and two at level 32 or 33, stopped by its limit) in 4,588 CPU s and 54 min |
 | CPU a point | 0.15 to 0.20 s net of the reset | 0.23 to 0.25 s, on the loaded machine |
 
 The present deck takes about 18 % fewer points at a low level and 32 % fewer at a high level. The CPU per conversion measured no lower, since each point cost about 40 % more CPU on the loaded machine than the earlier probe's 0.17 s on average; at 0.17 s a point and 56 s a reset, a low-level conversion comes to about 560 CPU s and a high-level one to about 1,060 s. The flight window now holds 60 % of a low-level conversion's points and 86 % of a high-level one's, and there the step is set by the circuit's own truncation error, not by the 5 ps limit.
