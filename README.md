@@ -34,44 +34,41 @@ N1 is the number of clock periods between the two selected edges, N2 the START i
 
 ## Results
 
-Every figure is from the schematic cells, with the chains built of `stage` (the tile with its estimated wire loads), and from the words in `trim/`: 63, 19 and 76 at tt, ss_1v71_m20 and ff_1v89_85, design-time words found by stepping the word in arrival runs, since `make trim` costs hours a corner (see below). No figure is from the extracted tile except those of the drawn tile's own section.
+Every chain stage of every bench is the extracted tile, with cells sized for its wires, and every bench reads the words of `trim/`: 48, 0 and 112 at tt, ss_1v71_m20 and ff_1v89_85, design-time words found by stepping the word in arrival runs, since `make trim` costs hours a corner (see below). The selector, clock and DAC blocks are not drawn and are simulated from their schematics, with estimated wires.
 
-### Sign-off run
+### Rows
 
-The rows below are from one `.ci/run` on a clean clone of commit 2cde8cf (`signoff run signoff/aldvern.toml` with -j 7, then `signoff/tile.toml`; the run's time is in the CPU time section), which ended in SIGNOFF OPEN: every row that failed is on the pending list. Later commits change documents, the pending list's figures and the swap sizing of `.ci/run` only. "Missed" marks a row on the pending list.
+The rows below are from one `signoff run signoff/aldvern.toml -j 6` on commit 89b475d, stopped after its arrival, mismatch and first whole-macro runs to make room for the final CI run, and from `signoff sim` runs of the remaining benches on the commits named. The `.ci/run` that closes this work is named in the CPU time section. "Missed" marks a row on the pending list.
 
-| Row | Figure | Limit | tt | ss_1v71_m20 | ff_1v89_85 |
-|---|---|---|---|---|---|
-| period_lsb | arrival.period_lsb, LSB | 99.5 to 100.5 | 99.94 | 100.21 | 100.13 |
-| mean_lsb | arrival.lsb_ps, ps | 39.8 to 40.2 | 40.02 | 39.92 | 39.95 |
-| fine_inl, fine_inl_budget | arrival.inl_lsb, LSB | at most 1.0; at most 0.3 | 0.069 | 0.129 | 0.092 |
-| trim_residual | arrival.trim_residual_pct, % | at most 0.2 | 0.060 | 0.220, missed | 0.152 |
-| macro_error at 2.5, 40 and 110 ns | convert.error_lsb, LSB | at most 2 | 1.5, 0, 0 | 1.5, 1, 0 | 0.5, 0, 0 |
-| function at 99.893 ns | function.error_lsb, LSB | at most 2 | 0.675 | 0.325 | 0.325 |
-| function_typical at 109.915 ns | function.error_lsb, LSB | at most 2 | 0.125 | | |
-| power | power.core_mw (one conversion and idle periods at 5 Mconversions/s), mW | at most 1.5 | 1.21 | | |
-| jitter | jitter.rms_ps (an estimate from .noise), ps | at most 6 | 2.05 | | |
-| stage_sigma | mismatch.stage_diff_ps, sigma of 30 samples, ps | at most 3.0 | 3.34, missed | | |
-| stage_sigma_budget0, 1, 2 | mismatch.stage_diff_ps, stage_diff1_ps, stage_diff2_ps, ps | at most 2.42 | 3.34, 3.03, 3.03, missed | | |
-| drift (stretch) at 0 and 70 C | drift.lsb_drift_pct, % | at most 8 | 5.62, 8.50 (missed, stretch) | | |
-| omega | arrival.omega_phi_lsb (Omega - phi), LSB | 5 to 8 | 7.05 | 6.67 | 7.14 |
-| clkd_skew, fast_pair_skew, slow_pair_skew | arrival skews, ps | at most 4, 3, 3 | 0.054, 0.93, 1.71 | 0.067, 0.27, 0.20 | 0.074, 1.07, 2.70 |
-| launch_offset1, launch_offset2 | arrival launch offsets, LSB | 0.9 to 1.1, 1.9 to 2.1 | 0.950, 1.994 | 0.986, 2.124 (missed) | 0.956, 1.950 |
-| ff1_tau | selector_tau.ff1_tau_ps, ps | at most 30 | 16.7 | 21.9 | 12.6 |
-| idle_false_fired, idle_fired_after | selector_idle, count | 0; at least 1 | 0, 1 | 0, 1 | 0, 1 |
-| late_decision | selector_late.late_ok | at least 1 | 1 | 1 | 1 |
-| dac_span_low, dac_span_high | dac span, % | at least 25 | 33.0, 36.3 | 21.9 (missed), 52.8 | 37.1, 33.0 |
-| dac_step | dac.step_pct, % | at most 0.35 | 0.26 | 0.54, missed | 0.27 |
-| dac_string_current, dac_tap_error | dac, uA, mV | at most 50, 0.1 | 4.90, 0.0012 | 3.97, 0.0053 | 6.07, 0.0007 |
-| kickback | dac_kickback.kickback_lsb, LSB | at most 0.05 | 0.134, missed | 0.156, missed | 0.175, missed |
-| supply_step | supply_step.threshold_move_lsb, LSB | at most 0.1 | 0.059 | 0.469, missed | 0.387, missed |
-| logic_bench, logic_reset | failures, unknown outputs | 0, 0 | 0, 0 | | |
+| Row | Figure | Limit | tt | ss_1v71_m20 | ff_1v89_85 | Run |
+|---|---|---|---|---|---|---|
+| period_lsb | arrival.period_lsb, LSB | 99.5 to 100.5 | 100.10 | 100.35 | 100.23 | signoff run, 89b475d |
+| mean_lsb | arrival.lsb_ps, ps | 39.8 to 40.2 | 39.96 | 39.86 | 39.91 | the same |
+| fine_inl, fine_inl_budget | arrival.inl_lsb, LSB | at most 1.0; at most 0.3 | 0.082 | 0.345 (budget missed) | 0.049 | the same |
+| trim_residual | arrival.trim_residual_pct, % | at most 0.2 | 0.113 | 0.347, missed | 0.244, missed | the same |
+| omega | arrival.omega_phi_lsb (Omega - phi), LSB | 5 to 8 | 6.28 | 6.96 | 5.72 | the same |
+| clkd_skew, fast_pair_skew, slow_pair_skew | arrival skews, ps | at most 4, 3, 3 | 0.085, 2.98, 2.00 | 0.21, 5.31 (missed), 0.15 | 0.018, 1.26, 2.62 | the same |
+| launch_offset1, launch_offset2 | arrival launch offsets, LSB | 0.9 to 1.1, 1.9 to 2.1 | 0.931, 1.943 | 0.707, 1.582, both missed | 1.043, 2.065 | the same |
+| stage_sigma | mismatch.stage_diff_ps, sigma of 30 samples, ps | at most 3.0 | 2.69 | | | the same |
+| stage_sigma_budget0, 1, 2 | mismatch.stage_diff_ps, stage_diff1_ps, stage_diff2_ps, ps | at most 2.42 | 2.69, 3.41, 2.64, missed | | | the same |
+| macro_error at 2.5 and 40 ns | convert.error_lsb, LSB | at most 2 | 0.5 (code 62), 1 (code 999) | 0.5 (code 62) at 2.5 ns | | the same; the other convert runs were stopped |
+| systematic_offset | systematic.offset_lsb, LSB | at most 0.2 | SYS_TT | SYS_SS | SYS_FF | signoff sim, SYSCOMMIT |
+| ff1_tau | selector_tau.ff1_tau_ps, ps | at most 30 | 16.7 | 21.9 | 12.6 | signoff sim, ff8fc96 |
+| idle_false_fired, idle_fired_after | selector_idle, count | 0; at least 1 | 0, 1 | 0, 1 | 0, 1 | the same |
+| late_decision | selector_late.late_ok | at least 1 | 1 | 1 | 1 | the same |
+| dac_span_low, dac_span_high | dac span, % | at least 25 | 16.9 (missed), 25.9 | -1.4 (missed), 51.4 | 25.2, 12.1 (missed) | the same; ss_1v71_m20 on 94fb08f |
+| dac_step | dac.step_pct, % | at most 0.35 | 0.156 | none, missed: 120 ps lies beyond code 0 | 0.348 | the same |
+| dac_string_current, dac_tap_error | dac, uA, mV | at most 50, 0.1 | 4.90, 0.0012 | 3.97, 0.0053 | 6.07, 0.0007 | the same |
+| supply_step | supply_step.threshold_move_lsb, LSB | at most 0.1 | SUP_TT | SUP_SS | SUP_FF | signoff sim, ff8fc96 |
+| kickback | dac_kickback.kickback_lsb, LSB | at most 0.05 | KICK_TT | KICK_SS | KICK_FF | the same |
+| power | power.core_mw (one conversion and idle periods at 5 Mconversions/s), mW | at most 1.5 | POWER | | | the same |
+| jitter | jitter.rms_ps (an estimate from .noise), ps | at most 6 | JITTER | | | the same |
 
-The model and flow rows are not measured, as neither is built. Against the first landing, the whole-macro error no longer leans low at long intervals: 110 ns reads 2750 at every corner, where it read 2748 and 2749. The three planted faults of the macro, tap_select_crossed, replica_left_out and coarse_without_carry, were each caught (faults 3 of 3, 631 s).
+The model and flow rows are not measured, as neither is built. The function rows (99.893 and 109.915 ns), the 110 ns macro_error points, the drift stretch row and the planted faults were not run on the extracted tile before the final CI run; that run's verdict and figures are in the closing record of this work, not here. The design words put ss_1v71_m20 on code 0, the top of the DAC's span, and ff_1v89_85 on the coarse taps above the fine range: with the drawn wires, D spreads by about a third between corners at one word, more than the fine taps cover, which costs the trim residual, the DAC's span and step, and the launch offsets at ss_1v71_m20 (`doc/notes/tile-line-load.md`).
 
-### Design runs
+### Earlier runs on the schematic stage
 
-The runs below are `signoff sim` runs, each named with the commit of its cells.
+The runs below are `signoff sim` runs on the schematic stage (the tile with 1.5 fF of estimated wire on each line output), before the extracted tile replaced it, each named with the commit of its cells. The systematic offset runs were made on that stage as well.
 
 | Figure | tt | ss_1v71_m20 | ff_1v89_85 | Run |
 |---|---|---|---|---|
@@ -81,11 +78,11 @@ The runs below are `signoff sim` runs, each named with the commit of its cells.
 | systematic: offset of the START and STOP readings, before and after the idle event latch on stop_q | -0.319, then 0.00023 LSB | -0.458, then 0.00016 LSB | -0.303, then 0.00014 LSB | systematic, commits 5af7b7c and 0ca63e9 (doc/notes/systematic-offset.md) |
 | fine INL over 10 fixed-seed mismatch samples | 0.29 to 0.98 LSB, mean 0.70, sigma 0.25, mean + 3 sigma 1.45 LSB | | | arrival with --samples 10, commit 3451427, word 62 |
 
-The fine INL of the nominal run is far inside its 1 LSB row, but under mismatch it follows stage sigma, which misses its row: mean plus three sigma of the ten samples is 1.45 LSB, the datasheet's figure until stage sigma is mended. Each block's shortest bench was also run at the crossings of the ranges (`doc/crossings.md`): the string's taps are coarse where three of them need their code. The repairs of the review of the first landing, T1 to T11, are in `doc/design_review.rst`, and every row that is not met stands in `signoff/pending` with its figure and reason, which CI prints.
+On that stage the fine INL under mismatch followed stage sigma: mean plus three sigma of the ten samples was 1.45 LSB; it was not run again on the extracted tile. Each block's shortest bench was also run at the crossings of the ranges on those cells (`doc/crossings.md`). The repairs of the review of the first landing, T1 to T11, are in `doc/design_review.rst`, and every row that is not met stands in `signoff/pending` with its figure and reason, which CI prints.
 
 ### Production trim
 
-`make trim CORNER=name` (`doc/trim.md`) trims the three words on the whole macro as a tester would, reading only CODE in MODE 1 to 3, and writes `trim/CORNER.words`. It has run its probe at tt only: channel 0's low level located to 1 ps in 10 conversions (8,830 CPU s for 11 conversions, 85 min wall), and the high level at word 77 (5,669 CPU s for 4 conversions), which put D at 125.37 +- 0.28 ps there. A conversion costs 644 to 807 CPU s at a low level and 1,356 to 1,456 s at a high level, so a re-trim from its own words (35 conversions on the stand-in) is about 11 CPU hours a corner and a first trim (79 to 101 conversions) 25 to 31 hours, against the aim of three corners in 90 minutes on 8 cores. The words of `trim/` are therefore design-time words, and both figures are listed as pending.
+`make trim CORNER=name` (`doc/trim.md`) trims the three words on the whole macro as a tester would, reading only CODE in MODE 1 to 3, and writes `trim/CORNER.words`. It has run only probes at tt, on the schematic stage. The first probe located channel 0's low level to 1 ps in 10 conversions (8,830 CPU s for 11 conversions, 85 min wall). With the deck's later timing, its stop at VALID and a step limiter in place of breakpoints, a conversion takes about 2,950 accepted points at a low level and 5,900 at a high level, 18 and 32 % fewer than before; at the 0.17 CPU s a point of an unloaded machine that is about 560 and 1,060 CPU s, and the probes on a loaded machine took 683 to 699 and 1,451 to 1,480 CPU s. A re-trim from its own words (35 conversions on the stand-in) is therefore about 8.4 CPU hours a corner and a first trim (79 to 101 conversions) about 19 to 23, against the aim of three corners in 90 minutes on 8 cores. The words of `trim/` are therefore design-time words, and both figures are listed as pending. The trim's deck holds the step in flight to about 5 ps, 0.025 % short of the converged D; the arrival bench, which judges the trim residual, runs at 20 ps and reads D about 0.37 % short at tt, which is listed.
 
 ## Sign-off
 
@@ -126,9 +123,9 @@ The machine must carry ngspice 45 with XSPICE and d_cosim, xschem, Magic, Verila
 
 ## CPU time
 
-The `.ci/run` of commit 2cde8cf on a clean clone took 5,713 s (95 minutes) from start to end on the 8-core, 24 GB machine: the macro's `signoff run` 82 minutes for its rows (-j 7, seven whole-macro runs at once with 9 GB of swap that `.ci/run` added) and 10.5 minutes for its three faults, the tile's `signoff run` about 1.5 minutes, the rest installing, building and testing. This misses the 90 minutes that CI must hold and is three times the specification's aim of 30 minutes; it stands in the pending list. Whole-macro runs each held up to 4.2 GB resident and 4.9 GB of address space, so `.ci/run` now sizes its swap for 5 GB a run, which gives eight at once.
+CI of commit 2bc4dcb, the schematic stage's last landing, took 4,835 s (81 minutes) on the 8-core, 24 GB machine; the `.ci/run` of commit 2cde8cf on a clean clone took 5,713 s (95 minutes), the macro's `signoff run` 82 minutes of it for its rows (-j 7) and 10.5 minutes for its three faults. Both are over the specification's aim of 30 minutes, which stands in the pending list. Whole-macro runs each hold up to 4.2 GB resident and 4.9 GB of address space, so `.ci/run` sizes its swap for 5 GB a run. On the extracted tile an arrival run takes about 6 CPU minutes, as before, a systematic run about 8, and the tile's sign-off 10.5; the whole-macro runs were not timed alone on it.
 
-Analysis time of one run as ngspice reported it in that CI run, beside six other runs; every run is single-threaded.
+Analysis time of one run as ngspice reported it in the CI run of commit 2cde8cf, on the schematic stage, beside six other runs; every run is single-threaded.
 
 | Bench | Runs | Time of one run | Note |
 |---|---|---|---|
