@@ -10,8 +10,8 @@ systematic: the START and STOP interpolators of the core at the same event phase
 * START 1.5 ns ahead of the clock edge at 5 ns, as in the arrival bench, and STOP at the same phase
 * whole periods later, once the START lines have ended, so that the two flights do not overlap.
 * flight_ns runs from an event to the last crossing of its lines with some margin; the extracted
-* tile's lines end about 11 ns after the event at ss_1v71_m20. Both clears fall once the STOP lines have ended, for the
-* aligners' falling edges.
+* tile's lines end about 11 ns after the event at ss_1v71_m20. Both clears fall once the STOP
+* lines have ended, for the aligners' falling edges.
 .param start_ns=3.5
 .param flight_ns=12.8
 .param interval_periods={ceil(flight_ns/4)}

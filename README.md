@@ -52,14 +52,14 @@ The rows below are from one `signoff run signoff/aldvern.toml -j 6` on commit 89
 | stage_sigma | mismatch.stage_diff_ps, sigma of 30 samples, ps | at most 3.0 | 2.69 | | | the same |
 | stage_sigma_budget0, 1, 2 | mismatch.stage_diff_ps, stage_diff1_ps, stage_diff2_ps, ps | at most 2.42 | 2.69, 3.41, 2.64, missed | | | the same |
 | macro_error at 2.5 and 40 ns | convert.error_lsb, LSB | at most 2 | 0.5 (code 62), 1 (code 999) | 0.5 (code 62) at 2.5 ns | | the same; the other convert runs were stopped |
-| systematic_offset | systematic.offset_lsb, LSB | at most 0.2 | SYS_TT | SYS_SS | SYS_FF | signoff sim, SYSCOMMIT |
+| systematic_offset | systematic.offset_lsb, LSB | at most 0.2 | 0.039 | 0.0066 | 0.052 | signoff sim, 2deb0e4 |
 | ff1_tau | selector_tau.ff1_tau_ps, ps | at most 30 | 16.7 | 21.9 | 12.6 | signoff sim, ff8fc96 |
 | idle_false_fired, idle_fired_after | selector_idle, count | 0; at least 1 | 0, 1 | 0, 1 | 0, 1 | the same |
 | late_decision | selector_late.late_ok | at least 1 | 1 | 1 | 1 | the same |
 | dac_span_low, dac_span_high | dac span, % | at least 25 | 16.9 (missed), 25.9 | -1.4 (missed), 51.4 | 25.2, 12.1 (missed) | the same; ss_1v71_m20 on 94fb08f |
 | dac_step | dac.step_pct, % | at most 0.35 | 0.156 | none, missed: 120 ps lies beyond code 0 | 0.348 | the same |
 | dac_string_current, dac_tap_error | dac, uA, mV | at most 50, 0.1 | 4.90, 0.0012 | 3.97, 0.0053 | 6.07, 0.0007 | the same |
-| supply_step | supply_step.threshold_move_lsb, LSB | at most 0.1 | SUP_TT | SUP_SS | SUP_FF | signoff sim, ff8fc96 |
+| supply_step | supply_step.threshold_move_lsb, LSB | at most 0.1 | 0.70, missed | 1.30, missed | 0.29, missed | signoff sim, ff8fc96 |
 | kickback | dac_kickback.kickback_lsb, LSB | at most 0.05 | KICK_TT | KICK_SS | KICK_FF | the same |
 | power | power.core_mw (one conversion and idle periods at 5 Mconversions/s), mW | at most 1.5 | POWER | | | the same |
 | jitter | jitter.rms_ps (an estimate from .noise), ps | at most 6 | JITTER | | | the same |

@@ -49,3 +49,8 @@ The threshold parts of the first runs vanished with the fix, so they came from t
 The largest falling-edge skew is that of the slow pair, where yb rises 6.5 to 6.6 ps after y falls at ss_1v71_m20. The falling edges end a conversion and carry no time, since the samplers take rising edges only, so no row reads it. The rising pair skews here are those of the slow_pair_skew and fast_pair_skew rows, now for both sides.
 
 The fix moves the whole-macro code up by 0.30 to 0.46 LSB, the figures of the first runs. The convert bench was not run again with it.
+
+## On the extracted tile
+
+With the extracted tile in every stage the bench read readings outside the lines at first: its cell list lacked the tile, so it ran the schematic stage with the new cell sizes, whose stages are far faster. With the tile listed, and the flight window widened to 12.8 ns for the extracted lines at ss_1v71_m20, `signoff sim signoff/aldvern.toml systematic` on commit 2deb0e4 reads an offset of 0.039, 0.0066 and 0.052 LSB at tt, ss_1v71_m20 and ff_1v89_85, FF2 clock skews of 0.26, 0.23 and 0.41 ps, and aligner falling-edge skews of 3.4, 9.6 and 1.9 ps (13 to 14 min wall each, three at once beside other runs).
+
