@@ -164,9 +164,12 @@ destroy all
 option sparse
 delete all
 op
-let off = abs(v(ts) - half) + abs(v(ts_b) - half) + abs(v(tf) - half) + abs(v(tf_b) - half) + abs(v(ta_b) - half)
+* Each node is held to 0.2 V of half the supply: a cell that latched through its keepers sits
+* near a rail, while the widened cells trip 50 to 70 mV below half, which a sum over the five
+* nodes took for a failure.
+let off = max(max(max(abs(v(ts) - half), abs(v(ts_b) - half)), max(abs(v(tf) - half), abs(v(tf_b) - half))), abs(v(ta_b) - half))
 print v(ts) v(ts_b) v(tf) v(tf_b) v(ta) v(ta_b)
-if off > 0.25
+if off > 0.2
   echo "error: a cell did not settle near its trip point"
   quit 1
 end

@@ -131,7 +131,7 @@ The first landing's sign-off runs were read against the plan; the failing cases 
    * - T3
      - With coupling-only decoupling a 10 mV vdd step between the flights of a 110 ns conversion moves the STOP thresholds by 1.2 to 1.6 LSB.
      - serious
-     - The trim DAC's decoupling moved from across VCTRL and VCTRLP to the rails (VCTRL to vss, VCTRLP to vdd with 22 of its 32 plates to vss), and ``supply_step`` flies one interpolator with and without a 10 mV step just ahead of the flight: 1.85 LSB before at tt, and 0.059, 0.469 and 0.387 LSB after at tt, ss_1v71_m20 and ff_1v89_85 against 0.1 (CI run of commit 2cde8cf) (three decoupling ratios tried, ``doc/notes/supply-step.md``). Open and listed.
+     - The trim DAC's decoupling moved from across VCTRL and VCTRLP to the rails (VCTRL to vss, VCTRLP to vdd with 22 of its 32 plates to vss), and ``supply_step`` flies one interpolator with and without a 10 mV step just ahead of the flight: 1.85 LSB before at tt, and 0.059, 0.469 and 0.387 LSB after at tt, ss_1v71_m20 and ff_1v89_85 against 0.1 (CI run of commit 2cde8cf) (three decoupling ratios tried, ``doc/notes/supply-step.md``). With the extracted tile and the wider starving devices it reads 0.70, 1.30 and 0.29 LSB (``signoff sim`` on commit ff8fc96). Open and listed.
      - Project row ``supply_step`` (pending)
    * - T4
      - The logic's 48 flip-flops run on the free 250 MHz clock, 0.49 mW before the clock tree, which takes the macro over 1.5 mW.
