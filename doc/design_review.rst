@@ -156,7 +156,7 @@ The first landing's sign-off runs were read against the plan; the failing cases 
    * - T8
      - Kickback over a whole line read 0.088 to 0.124 LSB against 0.05.
      - moderate
-     - Three decoupling arrangements were tried: across the two voltages 0.088 to 0.124 LSB, on the rails 0.134 to 0.175 LSB, 48 sites a rail 0.123 LSB at ff_1v89_85. The supply step needs the rails, and about 220 sites a channel would meet 0.05 (``doc/notes/kickback-wave.md``). Open and listed.
+     - Three decoupling arrangements were tried: across the two voltages 0.088 to 0.124 LSB, on the rails 0.134 to 0.175 LSB, 48 sites a rail 0.123 LSB at ff_1v89_85. The supply step needs the rails, and about 220 sites a channel would meet 0.05 (``doc/notes/kickback-wave.md``). With the extracted tile's wire on the bench's line and the wider starving devices it reads 0.116, 0.120 and 0.129 LSB (``signoff sim`` on commit ff8fc96). Open and listed.
      - Project row ``kickback`` (pending)
    * - T9
      - Channel 1's launch offset read 1.23 LSB at ss_1v71_m20.

@@ -62,7 +62,7 @@ The rows below are from one `signoff run signoff/aldvern.toml -j 6` on commit 89
 | supply_step | supply_step.threshold_move_lsb, LSB | at most 0.1 | 0.70, missed | 1.30, missed | 0.29, missed | signoff sim, ff8fc96 |
 | kickback | dac_kickback.kickback_lsb, LSB | at most 0.05 | 0.116, missed | 0.120, missed | 0.129, missed | the same |
 | power | power.core_mw (one conversion and idle periods at 5 Mconversions/s), mW | at most 1.5 | POWER | | | the same |
-| jitter | jitter.rms_ps (an estimate from .noise), ps | at most 6 | 1.22 | | | signoff sim, the commit after 2deb0e4 |
+| jitter | jitter.rms_ps (an estimate from .noise), ps | at most 6 | 1.22 | | | signoff sim, a7c04f6 |
 
 The model and flow rows are not measured, as neither is built. The function rows (99.893 and 109.915 ns), the 110 ns macro_error points, the drift stretch row and the planted faults were not run on the extracted tile before the final CI run; that run's verdict and figures are in the closing record of this work, not here. The design words put ss_1v71_m20 on code 0, the top of the DAC's span, and ff_1v89_85 on the coarse taps above the fine range: with the drawn wires, D spreads by about a third between corners at one word, more than the fine taps cover, which costs the trim residual, the DAC's span and step, and the launch offsets at ss_1v71_m20 (`doc/notes/tile-line-load.md`).
 
