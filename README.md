@@ -61,10 +61,10 @@ The rows below are from one `signoff run signoff/aldvern.toml -j 6` on commit 89
 | dac_string_current, dac_tap_error | dac, uA, mV | at most 50, 0.1 | 4.90, 0.0012 | 3.97, 0.0053 | 6.07, 0.0007 | the same |
 | supply_step | supply_step.threshold_move_lsb, LSB | at most 0.1 | 0.70, missed | 1.30, missed | 0.29, missed | signoff sim, ff8fc96 |
 | kickback | dac_kickback.kickback_lsb, LSB | at most 0.05 | 0.116, missed | 0.120, missed | 0.129, missed | the same |
-| power | power.core_mw (one conversion and idle periods at 5 Mconversions/s), mW | at most 1.5 | POWER | | | the same |
+| power | power.core_mw (one conversion and idle periods at 5 Mconversions/s), mW | at most 1.5 | 1.98, missed | | | CI run of commit 3e2a33d, stopped after it |
 | jitter | jitter.rms_ps (an estimate from .noise), ps | at most 6 | 1.22 | | | signoff sim, a7c04f6 |
 
-The model and flow rows are not measured, as neither is built. The function rows (99.893 and 109.915 ns), the 110 ns macro_error points, the drift stretch row and the planted faults were not run on the extracted tile before the final CI run; that run's verdict and figures are in the closing record of this work, not here. The design words put ss_1v71_m20 on code 0, the top of the DAC's span, and ff_1v89_85 on the coarse taps above the fine range: with the drawn wires, D spreads by about a third between corners at one word, more than the fine taps cover, which costs the trim residual, the DAC's span and step, and the launch offsets at ss_1v71_m20 (`doc/notes/tile-line-load.md`).
+The model and flow rows are not measured, as neither is built. The CI run of commit 3e2a33d, stopped before its end, read the 110 ns macro_error points (codes 2750, 2749 and 2750), the function rows (2497 at 99.893 ns at every corner, 0.325 LSB; 2748 at 109.915 ns at tt, 0.125 LSB), the drift stretch row (3.93 and 5.50 % at 0 and 70 C, met) and the power above; the planted faults were not reached. The design words put ss_1v71_m20 on code 0, the top of the DAC's span, and ff_1v89_85 on the coarse taps above the fine range: with the drawn wires, D spreads by about a third between corners at one word, more than the fine taps cover, which costs the trim residual, the DAC's span and step, and the launch offsets at ss_1v71_m20 (`doc/notes/tile-line-load.md`).
 
 ### Earlier runs on the schematic stage
 
