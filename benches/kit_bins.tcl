@@ -3,6 +3,13 @@
 # deck therefore held 8.4 GB. kit_header writes a copy of the corner header whose
 # MOSFET subcircuits keep only the bins that some instance of the deck can select, so
 # ngspice picks the same card as before and every value in it is the kit's own.
+#
+# Even cut to its bins, each instance still held its own cards, about 0.15 MB, and
+# expanding them took 150 s of a whole-macro run. The one value of a card that depends on
+# the instance is rsh = {swx_nrds}, and with rgeomod 0 the device reads it only as the
+# products rsh*nrd and rsh*nrs. share_models therefore moves such cards to the top level
+# with rsh = 1 and multiplies nrd and nrs on the device line by swx_nrds, so that every
+# instance of a device selects the same shared card with the same result.
 
 # text of a file
 proc file_text {path} {
@@ -175,6 +182,113 @@ proc reduce_models {text sizes scale} {
     return [list [join $kept \n] $dropped]
 }
 
+# names that a subcircuit defines for its instances: header and .param values
+proc local_names {body} {
+    set names {}
+    foreach statement $body {
+        set line [statement_text $statement]
+        if {[regexp {^\s*\.(subckt|param)\s} $line]} {
+            foreach {all name} [regexp -all -inline {(\w+)\s*=} $line] {lappend names $name}
+        }
+    }
+    return $names
+}
+
+# a device's statements with its cards moved out, and the moved cards; both empty where
+# a card depends on the instance in any other way, draws a random value, or the device
+# line is not the one expected
+proc share_device {device body} {
+    set locals [local_names $body]
+    if {"swx_nrds" ni $locals} {return {{} {}}}
+    set models {}
+    set devices {}
+    set bases {}
+    foreach statement $body {
+        set line [statement_text $statement]
+        if {[regexp {^\s*\.model\s+(\S+)} $line -> name]} {
+            lappend models $statement
+            set base [regsub {\.\d+$} $name ""]
+            if {$base ni $bases} {lappend bases $base}
+            set scaled 0
+            foreach {all parameter expression} [regexp -all -inline {(\w+)\s*=\s*\{([^\}]*)\}} $line] {
+                if {$parameter eq "rsh" && [string trim $expression] eq "swx_nrds"} {
+                    set scaled 1
+                    continue
+                }
+                if {[regexp {gauss|unif|limit\(} $expression]} {return {{} {}}}
+                foreach name $locals {
+                    if {[regexp "\\m$name\\M" $expression]} {return {{} {}}}
+                }
+            }
+            if {!$scaled} {return {{} {}}}
+        } elseif {[regexp {^\s*m\S*\s+(?:\S+\s+){4}(\S+)} $line -> called]} {
+            lappend devices $statement
+        }
+    }
+    if {[llength $devices] != 1 || [llength $bases] != 1 || $called ne [lindex $bases 0]} {return {{} {}}}
+    set device_text [statement_text [lindex $devices 0]]
+    foreach name {nrd nrs} {
+        if {[regexp -all "\\m$name\\s*=\\s*\\{$name\\}" $device_text] != 1} {return {{} {}}}
+    }
+
+    # cards at the top level under the device's own name
+    set moved {}
+    foreach statement $models {
+        set first [regsub -nocase {^(\s*\.model\s+)(\S+)} [lindex $statement 0] "\\1${device}__\\2"]
+        set text [join [concat [list $first] [lrange $statement 1 end]] \n]
+        lappend moved [regsub -nocase {\mrsh\s*=\s*\{\s*swx_nrds\s*\}} $text "rsh = 1"]
+    }
+
+    # device line naming them, with the squares scaled
+    set kept {}
+    foreach statement $body {
+        if {$statement in $models} continue
+        if {$statement eq [lindex $devices 0]} {
+            set first [regsub -nocase {^(\s*\S+(?:\s+\S+){4}\s+)(\S+)} [lindex $statement 0] "\\1${device}__\\2"]
+            set text [join [concat [list $first] [lrange $statement 1 end]] \n]
+            foreach name {nrd nrs} {
+                set text [regsub -nocase "\\m$name\\s*=\\s*\\{$name\\}" $text "$name = {$name*swx_nrds}"]
+            }
+            lappend kept $text
+        } else {
+            lappend kept [join $statement \n]
+        }
+    }
+    return [list $kept $moved]
+}
+
+# a model file whose MOSFET cards each instance shares, and how many devices were changed
+proc share_models {text} {
+    set out {}
+    set shared {}
+    set count 0
+    set body {}
+    foreach statement [spice_statements $text] {
+        set line [statement_text $statement]
+        if {$body eq ""} {
+            if {[regexp {^\s*\.subckt\s+(\S+)} $line -> device]} {
+                set body [list $statement]
+            } else {
+                lappend out [join $statement \n]
+            }
+            continue
+        }
+        lappend body $statement
+        if {![regexp {^\s*\.ends} $line]} continue
+        lassign [share_device $device $body] kept moved
+        if {$moved ne ""} {
+            incr count
+            lappend out {*}$kept
+            lappend shared {*}$moved
+        } else {
+            foreach statement $body {lappend out [join $statement \n]}
+        }
+        set body {}
+    }
+    foreach statement $body {lappend out [join $statement \n]}
+    return [list [join [concat $out $shared] \n] $count]
+}
+
 # scale of instance sizes, from the first .option scale in the files
 proc netlist_scale {files} {
     foreach path $files {
@@ -202,19 +316,22 @@ proc kit_header {header deck folder} {
     }
     set scale [netlist_scale [concat [list $header] [lsearch -all -inline -not -exact $included ""]]]
     set total 0
+    set devices 0
     set copied {}
     foreach line $lines path $included {
         if {$path ne ""} {
             set text [file_text $path]
             if {[string match -nocase "*lmin*" $text]} {
                 lassign [reduce_models $text $sizes $scale] reduced dropped
-                if {$dropped > 0} {
+                lassign [share_models $reduced] reduced shared
+                if {$dropped > 0 || $shared > 0} {
                     set line ".include [file join $folder kit_[file tail $path]]"
                     set out [open [file join $folder kit_[file tail $path]] w]
-                    puts $out "* generated by benches/kit_bins.tcl from $path: $dropped bins that no instance selects are left out"
+                    puts $out "* generated by benches/kit_bins.tcl from $path: $dropped bins that no instance selects are left out, and the cards of $shared devices are shared by their instances"
                     puts $out $reduced
                     close $out
                     incr total $dropped
+                    incr devices $shared
                 }
             }
         }
@@ -224,5 +341,5 @@ proc kit_header {header deck folder} {
     set out [open $copy w]
     puts $out [join $copied \n]
     close $out
-    return [list $copy $total]
+    return [list $copy $total $devices]
 }

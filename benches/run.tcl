@@ -101,8 +101,8 @@ proc run_bench {bench} {
     set deck [file join $folder $bench.sp]
     write_deck $deck $title $header $body
     if {[catch {kit_header $header $deck $folder} reduced]} {fail "kit models: $reduced"}
-    lassign $reduced bench_header dropped
-    puts "kit models: $dropped bins that no instance of $bench.sp selects are left out"
+    lassign $reduced bench_header dropped shared
+    puts "kit models: $dropped bins that no instance of $bench.sp selects are left out, $shared devices share their cards"
     write_deck $deck $title $bench_header $body
     return [list [simulate $deck] $title $bench_header $body]
 }

@@ -70,8 +70,8 @@ proc write_deck {deck header} {
 set deck [file join $folder trim.sp]
 write_deck $deck $header
 if {[catch {kit_header $header $deck $folder} reduced]} {fail "kit models: $reduced"}
-lassign $reduced header dropped
-puts "kit models: $dropped bins that no instance of trim.sp selects are left out"
+lassign $reduced header dropped shared
+puts "kit models: $dropped bins that no instance of trim.sp selects are left out, $shared devices share their cards"
 write_deck $deck $header
 
 # ngspice sessions
