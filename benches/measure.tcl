@@ -182,7 +182,9 @@ proc systematic_figures {text {period_ps 4000.0}} {
         set phi($side) [dict get $figures phi_lsb]
         set inl($side) [dict get $figures inl_lsb]
         set reading($side) [expr {($fast - $slow) * 1e12 / $lsb($side) - $phi($side)}]
-        if {$reading($side) < 0 || $reading($side) > 108} {
+        # each channel's stages are 3 LSB apart, so the lines reach one LSB for each stage record
+        set reach [llength [records $text arrival_$side 4]]
+        if {$reading($side) < 0 || $reading($side) > $reach} {
             error "the $side reading of [format %.2f $reading($side)] LSB lies outside the lines"
         }
     }
