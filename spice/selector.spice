@@ -9,6 +9,11 @@ xff2 ff1_q clkd clear_n ff2_q ff2_qb vdd vss sdff
 xfiredp fired ff2_qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xfiredn fired ff2_qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfast ff2_q fast_y fast_yb vdd vss edge_aligner
+* fast_y rises through two inverters and fast_yb falls through the pass gate and one inverter,
+* and under three launch cells fast_yb fell about 3 ps early at tt and 5 ps at ss_1v71_m20, so
+* fast_yb carries this gate load, which slows it in step with the corner
+xload_fast_yb_p vdd fast_yb vdd vdd sky130_fd_pr__pfet_01v8 w=2.24 l=0.15 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
+xload_fast_yb_n vss fast_yb vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
 
 * slow path mirrors the clkd path with fixed cells in place of the controlled ones
 xslow_align q slow_a slow_ab vdd vss edge_aligner
