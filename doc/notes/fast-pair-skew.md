@@ -10,3 +10,7 @@ Each run is `signoff sim signoff/aldvern.toml arrival --corner C` (about 200 CPU
 |---|---|---|---|---|---|---|---|
 | aligner output pfet 4.2 um (dropped) | tt | 2.249 ps | 8.307 ps | 0.090 ps | 6.330 LSB | 0.935, 1.990 LSB | 0.062 |
 | fast_yb gate load 2.24/1.12 um | tt | 0.491 ps | 1.999 ps | 0.085 ps | 6.391 LSB | 0.923, 1.929 LSB | 0.090 |
+| fast_yb gate load 2.24/1.12 um | ss_1v71_m20 | 1.936 ps | 0.157 ps | 0.213 ps | 7.081 LSB | 0.706, 1.591 LSB | 0.344 |
+| fast_yb gate load 2.24/1.12 um | ff_1v89_85 | 2.217 ps | 2.620 ps | 0.017 ps | 5.828 LSB | 1.054, 2.089 LSB | 0.060 |
+
+With the load (commit 921d994) the fast pair meets the row at all three corners, fast_yb now falling 0.5 ps late at tt and 2.2 ps late at ff_1v89_85, and 1.9 ps early at ss_1v71_m20. The launch offsets at ss_1v71_m20 are unchanged (launch-offsets.md).
