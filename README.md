@@ -38,33 +38,36 @@ Every chain stage of every bench is the extracted tile, with cells sized for its
 
 ### Rows
 
-The rows below are from one `signoff run signoff/aldvern.toml -j 6` on commit 89b475d, stopped after its arrival, mismatch and first whole-macro runs to make room for the final CI run, and from `signoff sim` runs of the remaining benches on the commits named. The `.ci/run` that closes this work is named in the CPU time section. "Missed" marks a row on the pending list.
+The rows below are from the `.ci/run` of commit 4a6bdb5 on a clean clone (its `signoff run signoff/aldvern.toml -j 8`), except where a row names another run. "Missed" marks a row on the pending list.
 
 | Row | Figure | Limit | tt | ss_1v71_m20 | ff_1v89_85 | Run |
 |---|---|---|---|---|---|---|
-| period_lsb | arrival.period_lsb, LSB | 99.5 to 100.5 | 100.10 | 100.35 | 100.23 | signoff run, 89b475d |
-| mean_lsb | arrival.lsb_ps, ps | 39.8 to 40.2 | 39.96 | 39.86 | 39.91 | the same |
-| fine_inl, fine_inl_budget | arrival.inl_lsb, LSB | at most 1.0; at most 0.3 | 0.082 | 0.345 (budget missed) | 0.049 | the same |
-| trim_residual | arrival.trim_residual_pct, % | at most 0.2 | 0.113 | 0.347, missed | 0.244, missed | the same |
-| omega | arrival.omega_phi_lsb (Omega - phi), LSB | 5 to 8 | 6.28 | 6.96 | 5.72 | the same |
-| clkd_skew, fast_pair_skew, slow_pair_skew | arrival skews, ps | at most 4, 3, 3 | 0.085, 2.98, 2.00 | 0.21, 5.31 (missed), 0.15 | 0.018, 1.26, 2.62 | the same |
-| launch_offset1, launch_offset2 | arrival launch offsets, LSB | 0.9 to 1.1, 1.9 to 2.1 | 0.931, 1.943 | 0.707, 1.582, both missed | 1.043, 2.065 | the same |
-| stage_sigma | mismatch.stage_diff_ps, sigma of 30 samples, ps | at most 3.0 | 2.69 | | | the same |
-| stage_sigma_budget0, 1, 2 | mismatch.stage_diff_ps, stage_diff1_ps, stage_diff2_ps, ps | at most 2.42 | 2.69, 3.41, 2.64, missed | | | the same |
-| macro_error at 2.5 and 40 ns | convert.error_lsb, LSB | at most 2 | 0.5 (code 62), 1 (code 999) | 0.5 (code 62) at 2.5 ns | | the same; the other convert runs were stopped |
-| systematic_offset | systematic.offset_lsb, LSB | at most 0.2 | 0.039 | 0.0066 | 0.052 | signoff sim, 2deb0e4 |
-| ff1_tau | selector_tau.ff1_tau_ps, ps | at most 30 | 16.7 | 21.9 | 12.6 | signoff sim, ff8fc96 |
-| idle_false_fired, idle_fired_after | selector_idle, count | 0; at least 1 | 0, 1 | 0, 1 | 0, 1 | the same |
+| period_lsb | arrival.period_lsb, LSB | 99.5 to 100.5 | 100.09 | 100.34 | 100.28 | CI, 4a6bdb5 |
+| mean_lsb | arrival.lsb_ps, ps | 39.8 to 40.2 | 39.96 | 39.87 | 39.89 | the same |
+| fine_inl, fine_inl_budget | arrival.inl_lsb, LSB | at most 1.0; at most 0.3 | 0.090 | 0.344 (budget missed) | 0.060 | the same |
+| trim_residual | arrival.trim_residual_pct, % | at most 0.2 | 0.111 | 0.333, missed | 0.293, missed | the same |
+| omega | arrival.omega_phi_lsb (Omega - phi), LSB | 5 to 8 | 6.39 | 7.08 | 5.83 | the same |
+| clkd_skew, fast_pair_skew, slow_pair_skew | arrival skews, ps | at most 4, 3, 3 | 0.085, 0.49, 2.00 | 0.21, 1.94, 0.16 | 0.017, 2.22, 2.62 | the same |
+| launch_offset1, launch_offset2 | arrival launch offsets, LSB | 0.9 to 1.1, 1.9 to 2.1 | 0.923, 1.929 | 0.706, 1.591, both missed | 1.054, 2.089 | the same |
+| stage_sigma | mismatch.stage_diff_ps, sigma of 30 samples, ps | at most 3.0 | 2.90 | | | the same |
+| stage_sigma_budget0, 1, 2 | mismatch.stage_diff_ps, stage_diff1_ps, stage_diff2_ps, ps | at most 2.42 | 2.90, 3.06, 3.53, missed | | | the same |
+| macro_error at 2.5, 40 and 110 ns | convert.error_lsb, LSB | at most 2 | 0.5, 0, 0 | 1.5, 0, 0 | 0.5, 0, 0 | the same |
+| function at 99.893 ns | function.error_lsb, LSB | at most 2 | 0.325 | 0.325 | 0.325 | the same |
+| function_typical at 109.915 ns | function.error_lsb, LSB | at most 2 | 0.125 | | | the same |
+| systematic_offset | systematic.offset_lsb, LSB | at most 0.2 | 0.039 | 0.0064 | 0.053 | the same |
+| drift (stretch) | drift.lsb_drift_pct at 0 and 70 C, % | at most 8 | 3.94, 5.50 | | | the same |
 | late_decision | selector_late.late_ok | at least 1 | 1 | 1 | 1 | the same |
-| dac_span_low, dac_span_high | dac span, % | at least 25 | 16.9 (missed), 25.9 | -1.4 (missed), 51.4 | 25.2, 12.1 (missed) | the same; ss_1v71_m20 on 94fb08f |
+| jitter | jitter.rms_ps (an estimate from .noise), ps | at most 6 | 1.22 | | | the same |
+| power | power.core_mw (one conversion at 110 ns and idle periods at 5 Mconversions/s), mW | at most 1.5 | 1.97, missed | | | the same |
+| ff1_tau | selector_tau.ff1_tau_ps, ps | at most 30 | 16.7 | 21.9 | 12.6 | the same |
+| idle_false_fired, idle_fired_after | selector_idle, count | 0; at least 1 | 0, 1 | 0, 1 | 0, 1 | the same |
+| dac_span_low, dac_span_high | dac span, % | at least 25 | 16.9 (missed), 25.9 | -1.4 (missed), 51.4 | 25.2, 12.1 (missed) | the same |
 | dac_step | dac.step_pct, % | at most 0.35 | 0.156 | none, missed: 120 ps lies beyond code 0 | 0.348 | the same |
 | dac_string_current, dac_tap_error | dac, uA, mV | at most 50, 0.1 | 4.90, 0.0012 | 3.97, 0.0053 | 6.07, 0.0007 | the same |
-| supply_step | supply_step.threshold_move_lsb, LSB | at most 0.1 | 0.70, missed | 1.30, missed | 0.29, missed | signoff sim, ff8fc96 |
+| supply_step | supply_step.threshold_move_lsb, LSB | at most 0.1 | 0.68, missed | 1.30, missed | 0.28, missed | the same |
 | kickback | dac_kickback.kickback_lsb, LSB | at most 0.05 | 0.116, missed | 0.120, missed | 0.129, missed | the same |
-| power | power.core_mw (one conversion and idle periods at 5 Mconversions/s), mW | at most 1.5 | 1.98, missed | | | CI run of commit 3e2a33d, stopped after it |
-| jitter | jitter.rms_ps (an estimate from .noise), ps | at most 6 | 1.22 | | | signoff sim, a7c04f6 |
 
-The model and flow rows are not measured, as neither is built. The CI run of commit 3e2a33d, stopped before its end, read the 110 ns macro_error points (codes 2750, 2749 and 2750), the function rows (2497 at 99.893 ns at every corner, 0.325 LSB; 2748 at 109.915 ns at tt, 0.125 LSB), the drift stretch row (3.93 and 5.50 % at 0 and 70 C, met) and the power above; the planted faults were not reached. The design words put ss_1v71_m20 on code 0, the top of the DAC's span, and ff_1v89_85 on the coarse taps above the fine range: with the drawn wires, D spreads by about a third between corners at one word, more than the fine taps cover, which costs the trim residual, the DAC's span and step, and the launch offsets at ss_1v71_m20 (`doc/notes/tile-line-load.md`).
+The model and flow rows are not measured, as neither is built. The design words put ss_1v71_m20 on code 0, the top of the DAC's span, and ff_1v89_85 on the coarse taps above the fine range: with the drawn wires, D spreads by about a third between corners at one word, more than the fine taps cover, which costs the trim residual, the DAC's span and step, and the launch offsets at ss_1v71_m20 (`doc/notes/tile-line-load.md`).
 
 ### Earlier runs on the schematic stage
 
@@ -123,9 +126,18 @@ The machine must carry ngspice 45 with XSPICE and d_cosim, xschem, Magic, Verila
 
 ## CPU time
 
-CI of commit 2bc4dcb, the schematic stage's last landing, took 4,835 s (81 minutes) on the 8-core, 24 GB machine; the `.ci/run` of commit 2cde8cf on a clean clone took 5,713 s (95 minutes), the macro's `signoff run` 82 minutes of it for its rows (-j 7) and 10.5 minutes for its three faults. Both are over the specification's aim of 30 minutes, which stands in the pending list. Whole-macro runs each hold up to 4.2 GB resident and 4.9 GB of address space, so `.ci/run` sizes its swap for 5 GB a run. On the extracted tile an arrival run takes about 6 CPU minutes, as before, a systematic run about 8, and the tile's sign-off 10.5; the whole-macro runs were not timed alone on it.
+The `.ci/run` of commit 4a6bdb5 on a clean clone, with HOME an empty folder, took 4,275 s (71 minutes) wall and 513 CPU minutes on the 8-core, 24 GB machine: the macro's rows 3,751 s with `-j 8`, its three faults 410 s, the tile's configuration about 1.5 minutes. That holds the 90 minutes that CI must, and is over the specification's aim of 30 minutes, which stands in the pending list. Since the kit's MOSFET cards are shared by their instances (`benches/kit_bins.tcl`, `doc/notes/whole-macro-memory.md`), a whole-macro run holds about 0.37 GB and starts in 11 s, where it held 4.3 GB and spent 150 s before its first point, so eight runs go at once with no swap. A 2.5 ns conversion at tt took 656 CPU s against 1,021 s before the change, with the same code. Between events a whole-macro run costs about 10 CPU s a nanosecond of clocking (44 time points a nanosecond, about 5 iterations a point), which sets the 110 ns, function and power runs.
 
-Analysis time of one run as ngspice reported it in the CI run of commit 2cde8cf, on the schematic stage, beside six other runs; every run is single-threaded.
+Analysis time of the whole-macro and systematic runs as ngspice reported it in the CI run of commit 4a6bdb5, eight runs at once:
+
+| Bench | Runs | Time of one run |
+|---|---|---|
+| convert at 2.5, 40 and 110 ns | 9 | 631 to 647 s, 1,266 to 1,340 s, 2,035 to 2,164 s |
+| function at 99.893 and 109.915 ns | 4 | 1,851 to 2,062 s |
+| power (110 ns and three idle periods) | 1 | 2,417 s |
+| systematic | 3 | 363 to 376 s |
+
+The table below is from the CI run of commit 2cde8cf, on the schematic stage, beside six other runs, before the cards were shared; every run is single-threaded.
 
 | Bench | Runs | Time of one run | Note |
 |---|---|---|---|
