@@ -167,6 +167,14 @@ test systematic-phase {a STOP 20 ps later in its period than START reads 0.5 LSB
     list [format %.4f [figure $figures reading_stop_lsb]] [format %.4f [figure $figures offset_lsb]]
 } -result {24.3250 0.0000}
 
+test systematic-outside {a STOP reading beyond the lines' reach is refused} -body {
+    systematic_figures [core_text 8000.0]
+} -returnCodes error -match glob -result {the xstop reading of * LSB lies outside the lines}
+
+test systematic-negative {a STOP fast launch ahead of the thresholds' start is refused} -body {
+    systematic_figures [core_text -1100.0]
+} -returnCodes error -match glob -result {the xstop reading of -* LSB lies outside the lines}
+
 test systematic-thresholds {STOP thresholds 4 ps later read a threshold part of 0.1 LSB} -body {
     set lines {}
     foreach line [split [core_text] \n] {
