@@ -126,7 +126,7 @@ The machine must carry ngspice 45 with XSPICE and d_cosim, xschem, Magic, Verila
 
 ## CPU time
 
-The `.ci/run` of commit 4a6bdb5 on a clean clone, with HOME an empty folder, took 4,275 s (71 minutes) wall and 513 CPU minutes on the 8-core, 24 GB machine: the macro's rows 3,751 s with `-j 8`, its three faults 410 s, the tile's configuration about 1.5 minutes. That holds the 90 minutes that CI must, and is over the specification's aim of 30 minutes, which stands in the pending list. Since the kit's MOSFET cards are shared by their instances (`benches/kit_bins.tcl`, `doc/notes/whole-macro-memory.md`), a whole-macro run holds about 0.37 GB and starts in 11 s, where it held 4.3 GB and spent 150 s before its first point, so eight runs go at once with no swap. A 2.5 ns conversion at tt took 656 CPU s against 1,021 s before the change, with the same code. Between events a whole-macro run costs about 10 CPU s a nanosecond of clocking (44 time points a nanosecond, about 5 iterations a point), which sets the 110 ns, function and power runs.
+The `.ci/run` of commit 4a6bdb5 on a clean clone, with HOME an empty folder, took 4,275 s (71 minutes) wall and 513 CPU minutes on the 8-core, 24 GB machine: the macro's rows 3,751 s with `-j 8`, its three faults 410 s, the tile's configuration about 1.5 minutes. The `.ci/run` of commit 9d9a431, with the same circuits, read the same figures in 5,058 s (84 minutes) wall and 613 CPU minutes (rows 4,496 s, faults 429 s). Both hold the 90 minutes that CI must, with little margin, and are over the specification's aim of 30 minutes, which stands in the pending list. Since the kit's MOSFET cards are shared by their instances (`benches/kit_bins.tcl`, `doc/notes/whole-macro-memory.md`), a whole-macro run holds about 0.37 GB and starts in 11 s, where it held 4.3 GB and spent 150 s before its first point, so eight runs go at once with no swap. A 2.5 ns conversion at tt took 656 CPU s against 1,021 s before the change, with the same code. Between events a whole-macro run costs about 10 CPU s a nanosecond of clocking (44 time points a nanosecond, about 5 iterations a point), which sets the 110 ns, function and power runs.
 
 Analysis time of the whole-macro and systematic runs as ngspice reported it in the CI run of commit 4a6bdb5, eight runs at once:
 
