@@ -146,10 +146,13 @@ let final_code = -1
 let final_d = -1
 let other_code = -1
 let other_d = -1
+let bracket_d = -1
+let found = 0
 let d = -1
 let d_shortest = -1
 let d_longest = -1
 let target = 0
+let width = 127
 let bit = 0
 let rest = 0
 let level = 0
@@ -228,23 +231,28 @@ while phase < 5
         let final_code = high_code
         let final_d = high_d
       end
-      let other_code = -1
-      let k = 0
-      while k < count
-        if (abs(codes[k] - final_code) >= 3) & (abs(codes[k] - final_code) <= 16)
-          let other_code = codes[k]
-          let other_d = delays[k]
-        end
-        let k = k + 1
+      * the neighbour of the trimmed code away from the bracket, unless the span ends there
+      let bracket_d = low_d + high_d - final_d
+      let other_code = low_code + 1
+      if final_code = high_code
+        let other_code = high_code - 1
       end
+      let other_d = bracket_d
       let phase = 5
-      if other_code < 0
-        let other_code = final_code + 4
-        if other_code > 127
-          let other_code = final_code - 4
+      if (other_code >= 0) & (other_code <= 127)
+        let found = 0
+        let k = 0
+        while k < count
+          if codes[k] = other_code
+            let other_d = delays[k]
+            let found = 1
+          end
+          let k = k + 1
         end
-        let code = other_code
-        let phase = 4
+        if found = 0
+          let code = other_code
+          let phase = 4
+        end
       end
     else
       let target = taps[high_code] + (taps[low_code] - taps[high_code])*(ln(high_d) - ln(120))/(ln(high_d) - ln(low_d))
@@ -252,6 +260,12 @@ while phase < 5
       while (code < low_code - 1) & (taps[code + 1] >= target)
         let code = code + 1
       end
+      * Bisect when the last step left more than half of the bracket, since D flattens at
+      * high vctrl and the interpolation then creeps towards the target one code at a time.
+      if low_code - high_code > width/2
+        let code = floor((low_code + high_code)/2)
+      end
+      let width = low_code - high_code
       if count > 14
         echo "no convergence of the 120 ps search"
         let failures = failures + 1
@@ -271,6 +285,7 @@ while phase < 5
       while (code < 126) & (taps[code + 1] >= target)
         let code = code + 1
       end
+      let width = 127
       let phase = 2
     else
       echo "120 ps lies outside the span"
@@ -290,20 +305,12 @@ if phase = 5
   let span = (d_longest - d_shortest)/120*100
   let span_low = (120 - d_shortest)/120*100
   let span_high = (d_longest - 120)/120*100
-  let slope = abs(ln(other_d) - ln(final_d))/abs(taps[other_code] - taps[final_code])
-  let step_up = 0
-  let step_down = 0
-  if final_code > 0
-    let step_up = taps[final_code - 1] - taps[final_code]
+  * steps to both neighbours of the trimmed code, measured
+  let step = abs(bracket_d - final_d)
+  if abs(other_d - final_d) > step
+    let step = abs(other_d - final_d)
   end
-  if final_code < 127
-    let step_down = taps[final_code] - taps[final_code + 1]
-  end
-  let step_worst = step_up
-  if step_down > step_up
-    let step_worst = step_down
-  end
-  let step = slope*step_worst*final_d/120*100
+  let step = step/120*100
   let vctrl_trimmed = taps[final_code]
   echo "span_pct = $&span"
   echo "span_low_pct = $&span_low"

@@ -6,9 +6,9 @@ mismatch: vernier difference of one sampled stage, three tiles in a row
 .include $ROOT/spice/interpolator.spice
 .include $ROOT/benches/drivers.spice
 
-* vctrl and vctrlp of trim_dac at the word of trim/tt.words (48), from an operating
+* vctrl and vctrlp of trim_dac at the word of trim/tt.words (73), from an operating
 * point of trim_dac alone at tt
-.param control=1.0069 control_p=0.3231
+.param control=1.0059 control_p=0.3239
 .csparam half={vdd/2}
 
 vdd vdd 0 {vdd}

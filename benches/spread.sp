@@ -61,14 +61,14 @@ xtile9 slow8 slow_b8 slow9 slow_b9 fast8 fast_b8 fast9 fast_b9 q0_9 rest_s1_8 re
 set num_threads=1
 save slow2 slow3 slow4 slow5 slow6 slow7 slow8 fast2 fast3 fast4 fast5 fast6 fast7 fast8 vctrlp
 let failures = 0
-let points = 17
+let points = 29
 let volts = vector(points)
 let excess = vector(points)
 let index = 0
 
 * sweep
 while index < points
-  let v = 0.85 + 0.025*index
+  let v = 0.90 + 0.025*index
   alter vcontrol dc = v
   tran 5p 7n 0 20p
   let vp = -1

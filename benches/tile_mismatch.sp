@@ -2,7 +2,7 @@ mismatch: vernier difference of one sampled stage of each channel, five tiles in
 
 * vctrl for D = 120 ps at tt, and vctrlp as the trim_dac mirror gives it there
 * (see benches/mismatch.sp)
-.param control=1.0069 control_p=0.3231
+.param control=1.0059 control_p=0.3239
 .csparam half={vdd/2}
 
 vdd vdd 0 {vdd}

@@ -12,8 +12,10 @@ namespace eval trim {
     variable increment_range {80.0 200.0}
     variable stages 36
     variable word_max 127
-    # DAC step near the trimmed word, as a share of D (0.24 % to 0.31 % in the dac bench)
-    variable step_share 0.0027
+    # DAC step near the trimmed word, as a share of D (0.28 % to 0.31 % in the dac bench)
+    variable step_share 0.0029
+    variable tap_runs {1 13.5 1 9.8 1 7.0 1 4.9 1 3.2 1 2.3 1 1.6 1 1.1 29 1.0 20 2.0 30 1.0 3 2.0 1 1.6 1 1.1
+        29 1.0 1 1.9 1 3.1 1 6.3 1 12.1 1 18.7 1 40.5}
     variable state
 }
 
@@ -309,16 +311,16 @@ proc trim::search_word {channel words located guess {jump 1}} {
     return $above
 }
 
-# taps of res_string: fine steps from word 27 to 105, growing 10.4 % a word outside
+# Taps of res_string, as runs of equal steps from word 0, in fine steps of D at tt.
+# The fine runs hold the words where ss_1v71_m20, tt and ff_1v89_85 trim, with steps
+# of twice the size between them and coarse steps at both ends of the span.
 proc trim::tap_steps {word} {
+    variable tap_runs
     set total 0.0
-    for {set index 0} {$index < $word} {incr index} {
-        if {$index < 27} {
-            set total [expr {$total + pow(1.104, 27 - $index)}]
-        } elseif {$index >= 106} {
-            set total [expr {$total + pow(1.104, $index - 105)}]
-        } else {
-            set total [expr {$total + 1.0}]
+    set index 0
+    foreach {count step} $tap_runs {
+        for {set run 0} {$run < $count && $index < $word} {incr run; incr index} {
+            set total [expr {$total + $step}]
         }
     }
     return $total

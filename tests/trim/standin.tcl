@@ -6,22 +6,24 @@ namespace eval standin {
     variable model
 }
 
-# D against the word: fine steps from word 27 to 105, growing 10.4 % a word outside
+# D against the word, on the steps of res_string at tt between neighbouring words, in
+# fine steps; the trim's own model of them is coarser
+variable standin::tap_runs {1 13.5 1 9.8 1 7.0 1 4.9 1 3.2 1 2.3 1 1.6 1 1.1 6 1.0 1 1.1 6 1.0 1 1.1 1 1.2 7 1.0
+    3 1.1 3 1.0 1 1.1 1 1.9 1 2.0 1 2.1 1 2.0 3 1.9 2 2.1 4 1.9 1 2.0 2 2.1 3 1.9 1 1.5 20 1.0 1 0.9 9 1.0 3 2.0
+    1 1.6 1 1.1 4 1.0 1 1.1 2 1.2 22 1.0 1 1.9 1 3.1 1 6.3 1 12.1 1 18.7 1 40.5}
+
 proc standin::increment {reference word} {
     variable model
+    variable tap_runs
     set share [dict get $model step_share]
-    set total 0.0
     set low [expr {min($word, [dict get $model reference_word])}]
     set high [expr {max($word, [dict get $model reference_word])}]
-    for {set index $low} {$index < $high} {incr index} {
-        if {$index < 27} {
-            set step [expr {$share * pow(1.104, 27 - $index)}]
-        } elseif {$index >= 106} {
-            set step [expr {$share * pow(1.104, $index - 105)}]
-        } else {
-            set step $share
+    set total 0.0
+    set index 0
+    foreach {count step} $tap_runs {
+        for {set run 0} {$run < $count} {incr run; incr index} {
+            if {$index >= $low && $index < $high} {set total [expr {$total + $share * $step}]}
         }
-        set total [expr {$total + $step}]
     }
     if {$word < [dict get $model reference_word]} {set total [expr {-$total}]}
     return [expr {$reference * exp($total) * [dict get $model scale]}]
@@ -29,7 +31,7 @@ proc standin::increment {reference word} {
 
 proc standin::load {path} {
     variable model
-    set model [dict create step_share 0.003 reference_word 64 scale 1.0 launch_error {0.0 0.0 0.0} \
+    set model [dict create step_share 0.0032 reference_word 64 scale 1.0 launch_error {0.0 0.0 0.0} \
         omega_rest_ps 60.0 phi_ps 40.0 period_ps 4000.0 swapped 0 reversed 0 conversions 0]
     set handle [open $path]
     foreach line [split [read $handle] \n] {

@@ -93,7 +93,7 @@ test typical-trim {a stand-in near its words trims every channel to its best wor
         lappend best $word
     }
     list $words $best [within_period_row [periods $words]]
-} -result {{70 67 63} {70 67 63} 1}
+} -result {{69 67 63} {69 67 63} 1}
 
 test typical-fit {the fitted increments of a typical trim agree with the stand-in's D within 0.05 %} -body {
     lassign [trim_standin trim_typical.standin] words levels conversions
@@ -140,7 +140,7 @@ test retrim {a trim from its own words and levels holds them within 40 conversio
     list $again [expr {$again eq $words}] [expr {$conversions <= 40}]
 } -cleanup {
     removeFile retrim.words
-} -result {{70 67 63} 1 1}
+} -result {{69 67 63} 1 1}
 
 # trim/trim.tcl through its ngspice sessions, with ngspice stood in for by a script
 test procedure-sessions {make trim's procedure writes generated words, then holds them in a re-trim} -setup {
@@ -174,7 +174,7 @@ test procedure-sessions {make trim's procedure writes generated words, then hold
     array set ::env $saved
     removeDirectory procedure
     removeDirectory procedure_bin
-} -result {1 3 {{trim0 70} {trim1 67} {trim2 63}} 1 1}
+} -result {1 3 {{trim0 69} {trim1 67} {trim2 63}} 1 1}
 
 # Conversions of a first trim from design-time words, printed and listed as a miss of
 # the aim of 40 a corner; see doc/trim.md.

@@ -34,7 +34,7 @@ N1 is the number of clock periods between the two selected edges, N2 the START i
 
 ## Results
 
-Every chain stage of every bench is the extracted tile, with cells sized for its wires, and every bench reads the words of `trim/`: 48, 0 and 112 at tt, ss_1v71_m20 and ff_1v89_85, design-time words found by stepping the word in arrival runs, since `make trim` costs hours a corner (see below). The selector, clock and DAC blocks are not drawn and are simulated from their schematics, with estimated wires.
+Every chain stage of every bench is the extracted tile, with cells sized for its wires, and every bench reads the words of `trim/`: 73, 28 and 105 at tt, ss_1v71_m20 and ff_1v89_85, design-time words found by stepping the word in arrival runs, since `make trim` costs hours a corner (see below). The selector, clock and DAC blocks are not drawn and are simulated from their schematics, with estimated wires.
 
 ### Rows
 
@@ -67,7 +67,7 @@ The rows below are from the `.ci/run` of commit 4a6bdb5 on a clean clone (its `s
 | supply_step | supply_step.threshold_move_lsb, LSB | at most 0.1 | 0.68, missed | 1.30, missed | 0.28, missed | the same |
 | kickback | dac_kickback.kickback_lsb, LSB | at most 0.05 | 0.116, missed | 0.120, missed | 0.129, missed | the same |
 
-The model and flow rows are not measured, as neither is built. The design words put ss_1v71_m20 on code 0, the top of the DAC's span, and ff_1v89_85 on the coarse taps above the fine range: with the drawn wires, D spreads by about a third between corners at one word, more than the fine taps cover, which costs the trim residual, the DAC's span and step, and the launch offsets at ss_1v71_m20 (`doc/notes/tile-line-load.md`).
+The model and flow rows are not measured, as neither is built. The table above is of the string before res_string was drawn again for the extracted tile's curves (`doc/notes/dac-span-corners.md`); the words are now 73, 28 and 105, each on a run of fine taps, and the dac and arrival benches at them meet the trim residual and the DAC's step at every corner and its span at tt and ff_1v89_85. The span below the trimmed D stays short at ss_1v71_m20, where no VCTRL gives 90 ps, and the launch offsets there follow the cells at that corner's VCTRL.
 
 ### Earlier runs on the schematic stage
 

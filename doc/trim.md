@@ -18,7 +18,7 @@ and two levels N apart lie N * D_k apart in START. The procedure uses only level
 4. Locate the high level at the final word within the bracket that the last test leaves, and fit the channel's increment through the two levels.
 5. Channels 1 and 2 follow side by side at channel 0's final word, and go through steps 2 to 4, with channel 0's low level moved by their launch offsets (within 12 ps) taken as located for their first search. Their words move neither Omega nor channel 0.
 
-Each word test compensates the located level for the shift that the taps predict between the words where it was read and the words under test, taking D at the tested word as the target, since that is where the answer matters. The taps' model is the design of res_string: fine steps of 0.27% of D from word 27 to word 105, growing 10.4% a word outside. A word at an end of the span is kept only if it lies within a step of the target; otherwise the trim fails.
+Each word test compensates the located level for the shift that the taps predict between the words where it was read and the words under test, taking D at the tested word as the target, since that is where the answer matters. The taps' model is the design of res_string at tt, as runs of equal steps in fine steps of 0.29% of D: coarse steps at words 0 to 7, fine runs at words 8 to 36, 57 to 86 and 92 to 120, which hold the words where ss_1v71_m20, tt and ff_1v89_85 trim, steps of twice the fine step between them, and coarse steps again from word 121. A word at an end of the span is kept only if it lies within a step of the target; otherwise the trim fails.
 
 ## Files
 

@@ -83,3 +83,36 @@ Each tap segment length sets its step. The short segments (L = 0.61 um to 1.47 u
 These figures come from benches/dac.sp, which sets the word of channel 1 and times nine tiles on the VCTRL and VCTRLP that trim_dac delivers, with the starving gates of the other cells held still as loads.
 
 The table above is of the keeperless cell. With the present cell the dac testbench finds words 82, 36 and 92, with spans of at least 27.0% on either side and steps of 0.244% to 0.281% (see doc/notes/controlled-cell-keepers.md). The design-time words of trim/ (77 at tt, 33 at ss_1v71_m20, 89 at ff_1v89_85) sit three to five words below those, because the lines of the whole interpolator run slightly faster at a given VCTRL than the nine probe tiles. Each was checked with one arrival run at its corner, and the three channels there differ by 0.2 ps or less in D, so one word serves all three.
+
+## String for the extracted tile
+
+With the drawn wires on every line node, D at one VCTRL differs by about a third between the corners, and D flattens at high VCTRL. The spread bench on the extracted tile (`signoff sim signoff/aldvern.toml spread --corner CORNER`, the sweep now 0.900 to 1.600 V in 25 mV steps, about 15 minutes a corner) reads:
+
+| VCTRL (V) | D at tt (ps) | D at ss_1v71_m20 (ps) | D at ff_1v89_85 (ps) |
+|---|---|---|---|
+| 0.900 | 175.1 | 218.9 | 152.5 |
+| 0.950 | 141.0 | 170.7 | 126.2 |
+| 1.000 | 121.7 | 145.9 | 110.5 |
+| 1.050 | 110.4 | 132.3 | 100.7 |
+| 1.100 | 103.1 | 123.6 | 94.2 |
+| 1.150 | 97.8 | 117.5 | 89.5 |
+| 1.200 | 93.8 | 112.9 | 85.9 |
+| 1.300 | 88.1 | 106.3 | 80.7 |
+| 1.400 | 84.2 | 102.0 | 77.2 |
+| 1.600 | 79.3 | 96.8 | 72.5 |
+
+D = 120 ps lies at 1.006 V at tt, 1.127 V at ss_1v71_m20 and 0.967 V at ff_1v89_85. The string of the schematic stage put its fine taps between 1.02 and 0.97 V, so ss_1v71_m20 trimmed at word 0, beyond the span, and ff_1v89_85 on the coarse lower taps (doc/notes/dac-span-corners.md).
+
+The string was laid out again for these curves. Its taps run from 1.450 V to 0.897 V at tt. Each tap segment gives a step of 0.29% of D wherever one of the corners has D within 115 to 125 ps, about 28 words a corner, and at most 0.6% between those runs; outside them the step grows with the distance from the nearest run. The upper end is now 14 segments of W = 0.69 um, L = 9.72 um and the lower end five of L = 14.25 um, so the string still carries 4.9 uA at tt. The fine segments are 1.97 to 14.2 um long at W = 5.73 um, and the seven coarse segments at the top and three at the bottom are of W = 0.69 um, up to 42.3 um long. The lengths were fitted to the target tap voltages with operating points of the string alone at the three corners.
+
+The dac bench now bisects when its interpolation leaves more than half of the bracket, since the flat top of the curve at ss_1v71_m20 made the interpolation creep one code at a time (15 transients, one short of the bench's limit). It measures D at both neighbours of the trimmed code and prints the larger step, in place of a slope taken over a code 3 to 16 words away. `signoff sim signoff/aldvern.toml dac` at each corner then reads:
+
+| Corner | Code for D = 120 ps | VCTRL there | Span below | Span above | Step there | String current |
+|---|---|---|---|---|---|---|
+| tt | 71 | 1.009 V | 31.0 % | 50.0 % | 0.306 % | 4.90 uA |
+| ss_1v71_m20 | 22 | 1.131 V | 14.8 % | 80.3 % | 0.305 % | 3.97 uA |
+| ff_1v89_85 | 105 | 0.970 V | 37.8 % | 33.1 % | 0.278 % | 6.08 uA |
+
+The span below the trimmed D stays short at ss_1v71_m20, because there D cannot fall to 90 ps at any VCTRL: it is 102.2 ps at code 0 (1.399 V) and 96.8 ps at 1.6 V. Reaching 90 ps there needs a controlled cell whose delay at full drive lies closer to the fixed cell's.
+
+The arrival bench, which sees the whole interpolator, sets the words of trim/: 73 at tt, 28 at ss_1v71_m20 and 105 at ff_1v89_85, with trim residuals of 0.159, 0.154 and 0.052 % (one signoff sim arrival run a word; words 72 at tt and 29 at ss_1v71_m20 read 0.202 and 0.179 %).
