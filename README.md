@@ -38,36 +38,36 @@ Every chain stage of every bench is the extracted tile, with cells sized for its
 
 ### Rows
 
-The rows below are from the `.ci/run` of commit 4a6bdb5 on a clean clone (its `signoff run signoff/aldvern.toml -j 8`), except where a row names another run. "Missed" marks a row on the pending list.
+The rows below are from the `.ci/run` of commit 0b0e47d on a clean clone (its `signoff run signoff/aldvern.toml -j 8`), with the words 73, 28 and 105. "Missed" marks a row on the pending list.
 
 | Row | Figure | Limit | tt | ss_1v71_m20 | ff_1v89_85 | Run |
 |---|---|---|---|---|---|---|
-| period_lsb | arrival.period_lsb, LSB | 99.5 to 100.5 | 100.09 | 100.34 | 100.28 | CI, 4a6bdb5 |
-| mean_lsb | arrival.lsb_ps, ps | 39.8 to 40.2 | 39.96 | 39.87 | 39.89 | the same |
-| fine_inl, fine_inl_budget | arrival.inl_lsb, LSB | at most 1.0; at most 0.3 | 0.090 | 0.344 (budget missed) | 0.060 | the same |
-| trim_residual | arrival.trim_residual_pct, % | at most 0.2 | 0.111 | 0.333, missed | 0.293, missed | the same |
-| omega | arrival.omega_phi_lsb (Omega - phi), LSB | 5 to 8 | 6.39 | 7.08 | 5.83 | the same |
-| clkd_skew, fast_pair_skew, slow_pair_skew | arrival skews, ps | at most 4, 3, 3 | 0.085, 0.49, 2.00 | 0.21, 1.94, 0.16 | 0.017, 2.22, 2.62 | the same |
-| launch_offset1, launch_offset2 | arrival launch offsets, LSB | 0.9 to 1.1, 1.9 to 2.1 | 0.923, 1.929 | 0.706, 1.591, both missed | 1.054, 2.089 | the same |
+| period_lsb | arrival.period_lsb, LSB | 99.5 to 100.5 | 99.86 | 100.15 | 100.03 | CI, 0b0e47d |
+| mean_lsb | arrival.lsb_ps, ps | 39.8 to 40.2 | 40.05 | 39.94 | 39.99 | the same |
+| fine_inl, fine_inl_budget | arrival.inl_lsb, LSB | at most 1.0; at most 0.3 | 0.088 | 0.342 (budget missed) | 0.063 | the same |
+| trim_residual | arrival.trim_residual_pct, % | at most 0.2 | 0.159 | 0.154 | 0.052 | the same |
+| omega | arrival.omega_phi_lsb (Omega - phi), LSB | 5 to 8 | 6.38 | 7.08 | 5.82 | the same |
+| clkd_skew, fast_pair_skew, slow_pair_skew | arrival skews, ps | at most 4, 3, 3 | 0.083, 0.49, 2.00 | 0.21, 1.93, 0.15 | 0.018, 2.26, 2.62 | the same |
+| launch_offset1, launch_offset2 | arrival launch offsets, LSB | 0.9 to 1.1, 1.9 to 2.1 | 0.924, 1.933 | 0.709, 1.595, both missed | 1.057, 2.094 | the same |
 | stage_sigma | mismatch.stage_diff_ps, sigma of 30 samples, ps | at most 3.0 | 2.90 | | | the same |
-| stage_sigma_budget0, 1, 2 | mismatch.stage_diff_ps, stage_diff1_ps, stage_diff2_ps, ps | at most 2.42 | 2.90, 3.06, 3.53, missed | | | the same |
-| macro_error at 2.5, 40 and 110 ns | convert.error_lsb, LSB | at most 2 | 0.5, 0, 0 | 1.5, 0, 0 | 0.5, 0, 0 | the same |
-| function at 99.893 ns | function.error_lsb, LSB | at most 2 | 0.325 | 0.325 | 0.325 | the same |
+| stage_sigma_budget0, 1, 2 | mismatch.stage_diff_ps, stage_diff1_ps, stage_diff2_ps, ps | at most 2.42 | 2.90, 3.06, 3.54, missed | | | the same |
+| macro_error at 2.5, 40 and 110 ns | convert.error_lsb, LSB | at most 2 | 0.5, 0, 1 | 0.5, 0, 0 | 0.5, 0, 1 | the same |
+| function at 99.893 ns | function.error_lsb, LSB | at most 2 | 0.675 | 0.325 | 0.325 | the same |
 | function_typical at 109.915 ns | function.error_lsb, LSB | at most 2 | 0.125 | | | the same |
-| systematic_offset | systematic.offset_lsb, LSB | at most 0.2 | 0.039 | 0.0064 | 0.053 | the same |
-| drift (stretch) | drift.lsb_drift_pct at 0 and 70 C, % | at most 8 | 3.94, 5.50 | | | the same |
+| systematic_offset | systematic.offset_lsb, LSB | at most 0.2 | 0.039 | 0.0063 | 0.054 | the same |
+| drift (stretch) | drift.lsb_drift_pct at 0 and 70 C, % | at most 8 | 3.92, 5.46 | | | the same |
 | late_decision | selector_late.late_ok | at least 1 | 1 | 1 | 1 | the same |
 | jitter | jitter.rms_ps (an estimate from .noise), ps | at most 6 | 1.22 | | | the same |
 | power | power.core_mw (one conversion at 110 ns and idle periods at 5 Mconversions/s), mW | at most 1.5 | 1.97, missed | | | the same |
 | ff1_tau | selector_tau.ff1_tau_ps, ps | at most 30 | 16.7 | 21.9 | 12.6 | the same |
 | idle_false_fired, idle_fired_after | selector_idle, count | 0; at least 1 | 0, 1 | 0, 1 | 0, 1 | the same |
-| dac_span_low, dac_span_high | dac span, % | at least 25 | 16.9 (missed), 25.9 | -1.4 (missed), 51.4 | 25.2, 12.1 (missed) | the same |
-| dac_step | dac.step_pct, % | at most 0.35 | 0.156 | none, missed: 120 ps lies beyond code 0 | 0.348 | the same |
-| dac_string_current, dac_tap_error | dac, uA, mV | at most 50, 0.1 | 4.90, 0.0012 | 3.97, 0.0053 | 6.07, 0.0007 | the same |
+| dac_span_low, dac_span_high | dac span, % | at least 25 | 31.0, 50.0 | 14.8 (missed), 80.3 | 37.8, 33.1 | the same |
+| dac_step | dac.step_pct, % | at most 0.35 | 0.306 | 0.305 | 0.278 | the same |
+| dac_string_current, dac_tap_error | dac, uA, mV | at most 50, 0.1 | 4.90, 0.0010 | 3.97, 0.0050 | 6.08, 0.0010 | the same |
 | supply_step | supply_step.threshold_move_lsb, LSB | at most 0.1 | 0.68, missed | 1.30, missed | 0.28, missed | the same |
-| kickback | dac_kickback.kickback_lsb, LSB | at most 0.05 | 0.116, missed | 0.120, missed | 0.129, missed | the same |
+| kickback | dac_kickback.kickback_lsb, LSB | at most 0.05 | 0.115, missed | 0.116, missed | 0.128, missed | the same |
 
-The model and flow rows are not measured, as neither is built. The table above is of the string before res_string was drawn again for the extracted tile's curves (`doc/notes/dac-span-corners.md`); the words are now 73, 28 and 105, each on a run of fine taps, and the dac and arrival benches at them meet the trim residual and the DAC's step at every corner and its span at tt and ff_1v89_85. The span below the trimmed D stays short at ss_1v71_m20, where no VCTRL gives 90 ps, and the launch offsets there follow the cells at that corner's VCTRL.
+The model and flow rows are not measured, as neither is built. res_string was drawn again for the extracted tile's curves (`doc/notes/dac-span-corners.md`), so each corner's word lies on a run of fine taps, and the trim residual and the DAC's step are met at every corner and its span at tt and ff_1v89_85. The span below the trimmed D stays short at ss_1v71_m20, where no VCTRL gives 90 ps, and the launch offsets there follow the cells at that corner's VCTRL.
 
 ### Earlier runs on the schematic stage
 
@@ -126,16 +126,16 @@ The machine must carry ngspice 45 with XSPICE and d_cosim, xschem, Magic, Verila
 
 ## CPU time
 
-The `.ci/run` of commit 4a6bdb5 on a clean clone, with HOME an empty folder, took 4,275 s (71 minutes) wall and 513 CPU minutes on the 8-core, 24 GB machine: the macro's rows 3,751 s with `-j 8`, its three faults 410 s, the tile's configuration about 1.5 minutes. The `.ci/run` of commit 9d9a431, with the same circuits, read the same figures in 5,058 s (84 minutes) wall and 613 CPU minutes (rows 4,496 s, faults 429 s). Both hold the 90 minutes that CI must, with little margin, and are over the specification's aim of 30 minutes, which stands in the pending list. Since the kit's MOSFET cards are shared by their instances (`benches/kit_bins.tcl`, `doc/notes/whole-macro-memory.md`), a whole-macro run holds about 0.37 GB and starts in 11 s, where it held 4.3 GB and spent 150 s before its first point, so eight runs go at once with no swap. A 2.5 ns conversion at tt took 656 CPU s against 1,021 s before the change, with the same code. Between events a whole-macro run costs about 10 CPU s a nanosecond of clocking (44 time points a nanosecond, about 5 iterations a point), which sets the 110 ns, function and power runs.
+The `.ci/run` of commit 0b0e47d on a clean clone, with HOME an empty folder, exited 0 in 5,448 s (90 min 48 s) wall and 659 CPU minutes on the 8-core, 24 GB machine: the macro's rows 4,801 s with `-j 8`, its three faults 523 s, the tile's configuration about 1.5 minutes. That is 48 s over the 90 minutes that CI must hold, and three times the specification's aim of 30 minutes; both stand in the pending list. Every whole-macro run took 25 to 30 % longer than in the run of commit 4a6bdb5 below, while a 2.5 ns conversion at tt run twice side by side on the otherwise idle machine took 676 s of analysis on the string before commit 13288a6 and 695 s on the present one, so the new string costs about 3 % and the rest is the machine's speed with eight runs at once. The `.ci/run` of commit 4a6bdb5 took 4,275 s (71 minutes) wall and 513 CPU minutes (rows 3,751 s, faults 410 s), and that of commit 9d9a431, with the same circuits, 5,058 s (84 minutes) and 613 CPU minutes (rows 4,496 s, faults 429 s). Since the kit's MOSFET cards are shared by their instances (`benches/kit_bins.tcl`, `doc/notes/whole-macro-memory.md`), a whole-macro run holds about 0.37 GB and starts in 11 s, where it held 4.3 GB and spent 150 s before its first point, so eight runs go at once with no swap. A 2.5 ns conversion at tt took 656 CPU s against 1,021 s before the change, with the same code. Between events a whole-macro run costs about 10 CPU s a nanosecond of clocking (44 time points a nanosecond, about 5 iterations a point), which sets the 110 ns, function and power runs.
 
-Analysis time of the whole-macro and systematic runs as ngspice reported it in the CI run of commit 4a6bdb5, eight runs at once:
+Analysis time of the whole-macro and systematic runs as ngspice reported it in the CI runs of commits 0b0e47d and 4a6bdb5, eight runs at once:
 
-| Bench | Runs | Time of one run |
-|---|---|---|
-| convert at 2.5, 40 and 110 ns | 9 | 631 to 647 s, 1,266 to 1,340 s, 2,035 to 2,164 s |
-| function at 99.893 and 109.915 ns | 4 | 1,851 to 2,062 s |
-| power (110 ns and three idle periods) | 1 | 2,417 s |
-| systematic | 3 | 363 to 376 s |
+| Bench | Runs | Time of one run, 0b0e47d | Time of one run, 4a6bdb5 |
+|---|---|---|---|
+| convert at 2.5, 40 and 110 ns | 9 | 812 to 825 s, 1,598 to 1,643 s, 2,684 to 2,808 s | 631 to 647 s, 1,266 to 1,340 s, 2,035 to 2,164 s |
+| function at 99.893 and 109.915 ns | 4 | 2,405 to 2,639 s | 1,851 to 2,062 s |
+| power (110 ns and three idle periods) | 1 | 3,053 s | 2,417 s |
+| systematic | 3 | 437 to 449 s | 363 to 376 s |
 
 The table below is from the CI run of commit 2cde8cf, on the schematic stage, beside six other runs, before the cards were shared; every run is single-threaded.
 
