@@ -40,7 +40,7 @@ test: netlist cosim tile-layout
 signoff: netlist cosim tile-layout
 	signoff run $(CONFIG) -j $(JOBS)
 
-# untrimmed D against VCTRL at the three corners, 0.90 to 1.60 V, about 15 minutes each
+# untrimmed D against VCTRL at the three corners, 0.90 to 1.60 V, about 10 minutes each
 spread: netlist tile-layout
 	for corner in tt ss_1v71_m20 ff_1v89_85; do signoff sim $(CONFIG) spread --corner $$corner || exit 1; done
 

@@ -81,7 +81,7 @@ The runs below are `signoff sim` runs on the schematic stage (the tile with 1.5 
 | systematic: offset of the START and STOP readings, before and after the idle event latch on stop_q | -0.319, then 0.00023 LSB | -0.458, then 0.00016 LSB | -0.303, then 0.00014 LSB | systematic, commits 5af7b7c and 0ca63e9 (doc/notes/systematic-offset.md) |
 | fine INL over 10 fixed-seed mismatch samples | 0.29 to 0.98 LSB, mean 0.70, sigma 0.25, mean + 3 sigma 1.45 LSB | | | arrival with --samples 10, commit 3451427, word 62 |
 
-On that stage the fine INL under mismatch followed stage sigma: mean plus three sigma of the ten samples was 1.45 LSB. On the extracted tile, at word 73 with the string of commit 13288a6, the same run (`signoff sim signoff/aldvern.toml arrival --corner tt --samples 10 -j 3`, 12 minutes wall on three cores) read a fine INL of 0.38 to 0.73 LSB over the ten samples, mean 0.55, sigma 0.11, mean plus three sigma 0.90 LSB, against 0.088 LSB without mismatch. The launch offsets of the samples spread with a sigma of 0.29 LSB (channel 1) and 0.28 LSB (channel 2), and every sample keeps the nominal words, so their trim residual (0.26 to 1.63 %) is not that of a trimmed part. Each block's shortest bench was also run at the crossings of the ranges on those cells (`doc/crossings.md`). The repairs of the review of the first landing, T1 to T11, are in `doc/design_review.rst`, and every row that is not met stands in `signoff/pending` with its figure and reason, which CI prints.
+On that stage the fine INL under mismatch followed stage sigma: mean plus three sigma of the ten samples was 1.45 LSB. On the extracted tile, at word 73 with the string of commit 13288a6, the same run (`signoff sim signoff/aldvern.toml arrival --corner tt --samples 10 -j 3`, eleven arrival runs in 16 minutes wall on three cores) read a fine INL of 0.38 to 0.73 LSB over the ten samples, mean 0.55, sigma 0.11, mean plus three sigma 0.90 LSB, against 0.088 LSB without mismatch. The launch offsets of the samples spread with a sigma of 0.29 LSB (channel 1) and 0.28 LSB (channel 2), and every sample keeps the nominal words, so their trim residual (0.26 to 1.63 %) is not that of a trimmed part. Each block's shortest bench was also run at the crossings of the ranges on those cells (`doc/crossings.md`). The repairs of the review of the first landing, T1 to T11, are in `doc/design_review.rst`, and every row that is not met stands in `signoff/pending` with its figure and reason, which CI prints.
 
 ### Production trim
 

@@ -86,7 +86,7 @@ The table above is of the keeperless cell. With the present cell the dac testben
 
 ## String for the extracted tile
 
-With the drawn wires on every line node, D at one VCTRL differs by about a third between the corners, and D flattens at high VCTRL. The spread bench on the extracted tile (`signoff sim signoff/aldvern.toml spread --corner CORNER`, the sweep now 0.900 to 1.600 V in 25 mV steps, about 15 minutes a corner) reads:
+With the drawn wires on every line node, D at one VCTRL differs by about a third between the corners, and D flattens at high VCTRL. The spread bench on the extracted tile (`signoff sim signoff/aldvern.toml spread --corner CORNER`, the sweep now 0.900 to 1.600 V in 25 mV steps, 9 to 10 minutes a corner with the three side by side, on the cells of commit 5f20bff) reads:
 
 | VCTRL (V) | D at tt (ps) | D at ss_1v71_m20 (ps) | D at ff_1v89_85 (ps) |
 |---|---|---|---|
@@ -105,7 +105,7 @@ D = 120 ps lies at 1.006 V at tt, 1.127 V at ss_1v71_m20 and 0.967 V at ff_1v89_
 
 The string was laid out again for these curves. Its taps run from 1.450 V to 0.897 V at tt. Each tap segment gives a step of 0.29% of D wherever one of the corners has D within 115 to 125 ps, about 28 words a corner, and at most 0.6% between those runs; outside them the step grows with the distance from the nearest run. The upper end is now 14 segments of W = 0.69 um, L = 9.72 um and the lower end five of L = 14.25 um, so the string still carries 4.9 uA at tt. The fine segments are 1.97 to 14.2 um long at W = 5.73 um, and the seven coarse segments at the top and three at the bottom are of W = 0.69 um, up to 42.3 um long. The lengths were fitted to the target tap voltages with operating points of the string alone at the three corners.
 
-The dac bench now bisects when its interpolation leaves more than half of the bracket, since the flat top of the curve at ss_1v71_m20 made the interpolation creep one code at a time (15 transients, one short of the bench's limit). It measures D at both neighbours of the trimmed code and prints the larger step, in place of a slope taken over a code 3 to 16 words away. `signoff sim signoff/aldvern.toml dac` at each corner then reads:
+The dac bench now bisects when its interpolation leaves more than half of the bracket, since the flat top of the curve at ss_1v71_m20 made the interpolation creep one code at a time (14 transients, the most that the bench's search allows). It measures D at both neighbours of the trimmed code and prints the larger step, in place of a slope taken over a code 3 to 16 words away. `signoff sim signoff/aldvern.toml dac` at each corner on commit 13288a6 (5 to 7 minutes a corner) then reads, as did the CI run of commit 0b0e47d:
 
 | Corner | Code for D = 120 ps | VCTRL there | Span below | Span above | Step there | String current |
 |---|---|---|---|---|---|---|
@@ -115,4 +115,4 @@ The dac bench now bisects when its interpolation leaves more than half of the br
 
 The span below the trimmed D stays short at ss_1v71_m20, because there D cannot fall to 90 ps at any VCTRL: it is 102.2 ps at code 0 (1.399 V) and 96.8 ps at 1.6 V. Reaching 90 ps there needs a controlled cell whose delay at full drive lies closer to the fixed cell's.
 
-The arrival bench, which sees the whole interpolator, sets the words of trim/: 73 at tt, 28 at ss_1v71_m20 and 105 at ff_1v89_85, with trim residuals of 0.159, 0.154 and 0.052 % (one signoff sim arrival run a word; words 72 at tt and 29 at ss_1v71_m20 read 0.202 and 0.179 %).
+The arrival bench, which sees the whole interpolator, sets the words of trim/: 73 at tt, 28 at ss_1v71_m20 and 105 at ff_1v89_85, with trim residuals of 0.159, 0.154 and 0.052 % (one signoff sim arrival run a word on the string of commit 13288a6, 5 to 6 minutes each; words 72 at tt and 29 at ss_1v71_m20 read 0.202 and 0.179 %).
