@@ -1,0 +1,24 @@
+# Whole-macro runs stepped seven times finer
+
+The whole-macro runs (convert, function and power) cost about 10 CPU s a nanosecond of clocking, some 44 time points a nanosecond while only the clock moves. Their logs hold the line "Reducing trtol to 1 for xspice 'A' devices": once a circuit holds an XSPICE device, ngspice lowers the truncation-error factor trtol from its default of 7 to 1 for the whole circuit, so every transistor node of the macro was held to a truncation-error tolerance seven times tighter than in any other bench. The cosimulated logic and its bridges are the only XSPICE devices in the deck.
+
+The convert deck now sets the control variable xtrtol to 7, which ngspice takes in place of its reduction ("Override trtol to 7 for xspice 'A' devices"). The flight windows still hold the step to 20 ps through their breakpoints, as the arrival bench, which has no XSPICE device and has always run at 7, holds it.
+
+| Run at tt, words 73 | trtol | Code | Power | Analysis time |
+|---|---|---|---|---|
+| 2.5 ns, power deck, three idle periods | 1 | 62 | 1.8463 mW | 1,884 s |
+| 2.5 ns, power deck, three idle periods | 7 | 62 | 1.8553 mW | 1,362 s |
+
+Both runs are of one deck (a `signoff sim` of the power bench with the interval set to 2.5 ns, and a copy of its deck with xtrtol added), side by side with three other runs on the machine.
+
+The first 16 ns of the same deck, START not yet come, took 758 time points and 406 s of analysis with trtol 1 (45 points a nanosecond of clocking between 4.5 and 16 ns) and 356 points and 232 s with xtrtol 7 (20 a nanosecond). With the logic taken out and the clears tied high, so that no XSPICE device is left and ngspice keeps 7 of itself, it took 381 points (22 a nanosecond), so the clocking's points come from the transistors, not from the bridges.
+
+With xtrtol 7 the rows' own runs at tt, each beside four other runs, read the codes and figures of the CI run of commit 0b0e47d (trtol 1, eight runs at once):
+
+| Bench at tt | xtrtol 7 | CI run of commit 0b0e47d |
+|---|---|---|
+| convert, 110 ns | code 2751, error 1 LSB, 2,740 s | error 1 LSB, 2,684 to 2,808 s at the three corners |
+| function, 99.893 ns | code 2498, error 0.675 LSB, 2,586 s | error 0.675 LSB, 2,405 to 2,639 s |
+| power | 1.9734 mW, code 2751, 2,868 s | 1.97 mW, 3,053 s |
+
+These long runs did not get shorter in proportion to the clocking's points. They ran on a machine with other work and are set beside runs with eight at once, so their times are not a measured saving; the CI run after this change gives the like-for-like figure.
