@@ -21,4 +21,6 @@ With xtrtol 7 the rows' own runs at tt, each beside four other runs, read the co
 | function, 99.893 ns | code 2498, error 0.675 LSB, 2,586 s | error 0.675 LSB, 2,405 to 2,639 s |
 | power | 1.9734 mW, code 2751, 2,868 s | 1.97 mW, 3,053 s |
 
-These long runs did not get shorter in proportion to the clocking's points. They ran on a machine with other work and are set beside runs with eight at once, so their times are not a measured saving; the CI run after this change gives the like-for-like figure.
+These long runs did not get shorter in proportion to the clocking's points. A stretch of 40 ns with START at 8.8 ns shows why: the START flight window held 224 points a nanosecond with xtrtol 7, the armed clocking after it 27 and the idle clocking before it 20 to 27, so the two flights hold about half of a long run's points, and trtol does not thin them.
+
+The CI run of commit 13d799b, the first with xtrtol 7, read every figure of the run of commit 0b0e47d but one: the 110 ns conversion at ff_1v89_85 reads 2750, error 0, where it read 1 LSB off. Its runs were 5 to 40 % slower than those of 0b0e47d, on a machine that was slower throughout (the systematic runs, with no XSPICE device, took twice as long). Two copies of that run's 2.5 ns deck at tt, one with xtrtol and one without, run side by side on the same load read code 62 both, in 1,427 s and 1,681 s of analysis.
