@@ -108,9 +108,9 @@ rflight_stop flight_stop 0 1k
 
 .control
 set num_threads=1
-* ngspice lowers trtol to 1 for the whole circuit once it holds an XSPICE device. The logic's
-* cosimulation is the only one, and its outputs reach the analog side through bridges whose edges
-* are breakpoints, so the transistors keep the default of 7 that every other bench uses.
+* ngspice lowers trtol to 1 for the whole circuit once it holds an XSPICE device, here the logic's
+* cosimulation and its bridges. Keep the default of 7 that every other bench uses; the codes of
+* both settings are compared in doc/notes/xspice-trtol.md.
 set xtrtol=7
 option klu
 save i(vanalog) i(vlogic) valid overflow clear_s_n clear_p_n fired_s fired_p code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10 code_11 code_12 logic_supply

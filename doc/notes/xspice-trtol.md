@@ -13,7 +13,7 @@ Both runs are of one deck (a `signoff sim` of the power bench with the interval 
 
 The first 16 ns of the same deck, START not yet come, took 758 time points and 406 s of analysis with trtol 1 (45 points a nanosecond of clocking between 4.5 and 16 ns) and 356 points and 232 s with xtrtol 7 (20 a nanosecond). With the logic taken out and the clears tied high, so that no XSPICE device is left and ngspice keeps 7 of itself, it took 381 points (22 a nanosecond), so the clocking's points come from the transistors, not from the bridges.
 
-With xtrtol 7 the rows' own runs at tt, each beside four other runs, read the codes and figures of the CI run of commit 0b0e47d (trtol 1, eight runs at once):
+With xtrtol 7 the rows' own runs at tt, each beside four other runs, read the same codes and figures as the CI run of commit 0b0e47d (trtol 1, eight runs at once):
 
 | Bench at tt | xtrtol 7 | CI run of commit 0b0e47d |
 |---|---|---|
@@ -21,6 +21,6 @@ With xtrtol 7 the rows' own runs at tt, each beside four other runs, read the co
 | function, 99.893 ns | code 2498, error 0.675 LSB, 2,586 s | error 0.675 LSB, 2,405 to 2,639 s |
 | power | 1.9734 mW, code 2751, 2,868 s | 1.97 mW, 3,053 s |
 
-These long runs did not get shorter in proportion to the clocking's points. A stretch of 40 ns with START at 8.8 ns shows why: the START flight window held 224 points a nanosecond with xtrtol 7, the armed clocking after it 27 and the idle clocking before it 20 to 27, so the two flights hold about half of a long run's points, and trtol does not thin them.
+These long runs did not get shorter in proportion to the clocking's points. A stretch of 40 ns with START at 8.8 ns (a scratch copy of the power deck of commit 7b54df5 with STOP beyond its end, 2,072 s of analysis) shows why: the START flight window held 224 points a nanosecond with xtrtol 7, the armed clocking after it 27 and the idle clocking before it 20 to 27, so the two flights hold about half of a long run's points, and trtol does not thin them.
 
 The CI run of commit 13d799b, the first with xtrtol 7, read every figure of the run of commit 0b0e47d but one: the 110 ns conversion at ff_1v89_85 reads 2750, error 0, where it read 1 LSB off. Its runs were 5 to 40 % slower than those of 0b0e47d, on a machine that was slower throughout (the systematic runs, with no XSPICE device, took twice as long). Two copies of that run's 2.5 ns deck at tt, one with xtrtol and one without, run side by side on the same load read code 62 both, in 1,427 s and 1,681 s of analysis.
