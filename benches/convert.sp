@@ -97,13 +97,20 @@ xlogic logic_supply 0 clk rst_n mode_low mode_low fired_s fired_p
 + code_11 code_12 valid overflow aldvern_logic
 
 * Steps are held to 20 ps only while the lines are in flight, from just before an event until
-* both lines of its interpolator have ended, at most 9 ns later: the corners of these bench sources
-* every 20 ps are breakpoints. Elsewhere only the clock moves, and a 1 ns step limit keeps the run short.
+* both lines of its interpolator have ended, at most 9.5 ns later. Breakpoints would do it at a
+* cost: ngspice takes the step after each one at a tenth of the spacing, so a comb of them every
+* 20 ps gave about 220 points a nanosecond. Instead two capacitors follow a 7 GHz sine and cosine
+* within each window, and their truncation error limits every step there to 20 ps. Elsewhere only
+* the clock moves, and a 1 ns step limit keeps the run short.
 .param max_step_ps=1000
-vflight_start flight_start 0 pulse(0 1 {(start_ns - 0.5)*1n} 20p 20p 20p 80p 119)
+vflight_start flight_start 0 pulse(0 1 {(start_ns - 0.5)*1n} 50p 50p {9.5*1n} 1u)
 rflight_start flight_start 0 1k
-vflight_stop flight_stop 0 pulse(0 1 {(stop_ns - 0.5)*1n} 20p 20p 20p 80p 119)
+vflight_stop flight_stop 0 pulse(0 1 {(stop_ns - 0.5)*1n} 50p 50p {9.5*1n} 1u)
 rflight_stop flight_stop 0 1k
+bflight_sin flight_sin 0 v = sin(6.283185307*7e9*time) * (v(flight_start) + v(flight_stop))
+cflight_sin flight_sin 0 1p
+bflight_cos flight_cos 0 v = cos(6.283185307*7e9*time) * (v(flight_start) + v(flight_stop))
+cflight_cos flight_cos 0 1p
 .tran 10p {run_ns*1n} 0 {max_step_ps*1p}
 
 .control

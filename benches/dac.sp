@@ -125,6 +125,7 @@ xtile9 slow8 slow_b8 slow9 slow_b9 fast8 fast_b8 fast9 fast_b9 q0_9 rest_s1_8 re
 
 .control
 set num_threads=1
+option klu
 
 * results live in the constant plot, since every analysis plot is destroyed
 let failures = 0

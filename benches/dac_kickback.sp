@@ -138,6 +138,7 @@ xreference_line reference_in reference_in_b reference_y0 reference_y36 vctrl_hel
 
 .control
 set num_threads=1
+option klu
 save start_y0 start_y36 stop_y0 stop_y36 reference_y0 reference_y36 vctrl0 vctrlp0 vctrl_held vctrlp_held
 let failures = 0
 let first_start = 0

@@ -47,6 +47,7 @@ cwire_fired fired 0 10f
 
 .control
 set num_threads=1
+option klu
 save vdd q fired
 * The idle circuit is static, so a 1 ns step limit keeps the 10 us idle to about 10,000 steps.
 tran 10p 10.012u 0 1n

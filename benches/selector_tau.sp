@@ -28,6 +28,7 @@ xff2 q 0 clear_n q2 qb2 vdd 0 sdff
 
 .control
 set num_threads=1
+option klu
 save vdd clk d q
 let catch = 0.8e-9
 let miss = 1.2e-9

@@ -2,7 +2,7 @@
 
 The whole-macro runs (convert, function and power) cost about 10 CPU s a nanosecond of clocking, some 44 time points a nanosecond while only the clock moves. Their logs hold the line "Reducing trtol to 1 for xspice 'A' devices": once a circuit holds an XSPICE device, ngspice lowers the truncation-error factor trtol from its default of 7 to 1 for the whole circuit, so every transistor node of the macro was held to a truncation-error tolerance seven times tighter than in any other bench. The cosimulated logic and its bridges are the only XSPICE devices in the deck.
 
-The convert deck now sets the control variable xtrtol to 7, which ngspice takes in place of its reduction ("Override trtol to 7 for xspice 'A' devices"). The flight windows still hold the step to 20 ps through their breakpoints, as the arrival bench, which has no XSPICE device and has always run at 7, holds it.
+The convert deck now sets the control variable xtrtol to 7, which ngspice takes in place of its reduction ("Override trtol to 7 for xspice 'A' devices"). The arrival bench has no XSPICE device and has always run at 7. The flight windows held their step through breakpoints until a later commit put a truncation-error limiter in their place (convert-flight-step.md); the runs below are of the breakpoint deck.
 
 | Run at tt, words 73 | trtol | Code | Power | Analysis time |
 |---|---|---|---|---|
