@@ -146,7 +146,7 @@ The first landing's sign-off runs were read against the plan; the failing cases 
    * - T6
      - A 2.5 ns whole-macro run took 993 s, 29 of its 54 ns before START; R9 said the runs start armed, which they did not.
      - moderate
-     - The logic arms at the first edge after reset; START follows the edge at 5 ns; the run ends 1 ns after VALID; power is one conversion's energy plus three idle periods. The 2.5 ns run at tt took 555 s of analysis beside three other runs (code 59 on the older words), against 993 s before. R9's claim that the runs started armed was wrong until this change; this row corrects it. No run of the old and the new deck on the same cells and words was made, so that no code moved is not shown; the arrival bench is unchanged by it. CI on commit 2cde8cf took 95 minutes, over its 90 and the aim of 30; listed (``ci-time``). The whole-macro runs also stepped under a trtol that ngspice lowers from 7 to 1 for any circuit with an XSPICE device; the convert deck now keeps 7 (``doc/notes/xspice-trtol.md``): the 2.5 ns power deck at tt read code 62 both ways and 1.846 against 1.855 mW, in 1,884 against 1,362 s side by side, and the 110 ns, 99.893 ns and power runs at tt read the codes and figures of the CI run of commit 0b0e47d. In the CI run of commit 13d799b only the 110 ns code at ff_1v89_85 moved, from 1 LSB off to 2750; a 2.5 ns conversion side by side took 1,681 s with trtol 1 and 1,427 s with 7. That CI run took 134 minutes on a machine that was slower throughout (its systematic runs, untouched by the change, took twice their earlier time); listed (``ci-time``).
+     - The logic arms at the first edge after reset; START follows the edge at 5 ns; the run ends 1 ns after VALID; power is one conversion's energy plus three idle periods. The 2.5 ns run at tt took 555 s of analysis beside three other runs (code 59 on the older words), against 993 s before. R9's claim that the runs started armed was wrong until this change; this row corrects it. No run of the old and the new deck on the same cells and words was made, so that no code moved is not shown; the arrival bench is unchanged by it. CI on commit 2cde8cf took 95 minutes, over its 90 and the aim of 30; listed (``ci-time``). The whole-macro runs also stepped under a trtol that ngspice lowers from 7 to 1 for any circuit with an XSPICE device; the convert deck now keeps 7 (``doc/notes/xspice-trtol.md``): the 2.5 ns power deck at tt read code 62 both ways and 1.846 against 1.855 mW, in 1,884 against 1,362 s side by side, and the 110 ns, 99.893 ns and power runs at tt read the codes and figures of the CI run of commit 0b0e47d. In the CI run of commit 13d799b only the 110 ns code at ff_1v89_85 moved, from 1 LSB off to 2750; a 2.5 ns conversion side by side took 1,681 s with trtol 1 and 1,427 s with 7. That CI run took 134 minutes on a machine that was slower throughout (its systematic runs, untouched by the change, took twice their earlier time). The flight windows then limited the step by breakpoints every 20 ps, which cost about four points each; a truncation-error limiter replaced them (``doc/notes/convert-flight-step.md``), and four plain decks moved from Sparse 1.3 to KLU (``doc/notes/plain-deck-solver.md``). CI on commit 5f08854 took 104 minutes, with the whole-macro runs a quarter shorter and macro_error at tt reading 0.5, 1 and 0 LSB; listed (``ci-time``).
      - CPU table in the README; CI time
    * - T7
      - Stage sigma read 2.68 ps against R10's 2.42 ps budget, channel 0 only, on decoupling the design does not use.

@@ -38,11 +38,11 @@ Every chain stage of every bench is the extracted tile, with cells sized for its
 
 ### Rows
 
-The rows below are from the `.ci/run` of commit 13d799b on a clean clone (its `signoff run signoff/aldvern.toml -j 8`), with the words 73, 28 and 105. "Missed" marks a row on the pending list.
+The rows below are from the `.ci/run` of commit 5f08854 on a clean clone (its `signoff run signoff/aldvern.toml -j 8`), with the words 73, 28 and 105. "Missed" marks a row on the pending list.
 
 | Row | Figure | Limit | tt | ss_1v71_m20 | ff_1v89_85 | Run |
 |---|---|---|---|---|---|---|
-| period_lsb | arrival.period_lsb, LSB | 99.5 to 100.5 | 99.86 | 100.15 | 100.03 | CI, 13d799b |
+| period_lsb | arrival.period_lsb, LSB | 99.5 to 100.5 | 99.86 | 100.15 | 100.03 | CI, 5f08854 |
 | mean_lsb | arrival.lsb_ps, ps | 39.8 to 40.2 | 40.05 | 39.94 | 39.99 | the same |
 | fine_inl, fine_inl_budget | arrival.inl_lsb, LSB | at most 1.0; at most 0.3 | 0.088 | 0.342 (budget missed) | 0.063 | the same |
 | trim_residual | arrival.trim_residual_pct, % | at most 0.2 | 0.159 | 0.154 | 0.052 | the same |
@@ -51,18 +51,18 @@ The rows below are from the `.ci/run` of commit 13d799b on a clean clone (its `s
 | launch_offset1, launch_offset2 | arrival launch offsets, LSB | 0.9 to 1.1, 1.9 to 2.1 | 0.924, 1.933 | 0.709, 1.595, both missed | 1.057, 2.094 | the same |
 | stage_sigma | mismatch.stage_diff_ps, sigma of 30 samples, ps | at most 3.0 | 2.90 | | | the same |
 | stage_sigma_budget0, 1, 2 | mismatch.stage_diff_ps, stage_diff1_ps, stage_diff2_ps, ps | at most 2.42 | 2.90, 3.06, 3.54, missed | | | the same |
-| macro_error at 2.5, 40 and 110 ns | convert.error_lsb, LSB | at most 2 | 0.5, 0, 1 | 0.5, 0, 0 | 0.5, 0, 0 | the same |
+| macro_error at 2.5, 40 and 110 ns | convert.error_lsb, LSB | at most 2 | 0.5, 1, 0 | 0.5, 0, 0 | 0.5, 0, 0 | the same |
 | function at 99.893 ns | function.error_lsb, LSB | at most 2 | 0.675 | 0.325 | 0.325 | the same |
 | function_typical at 109.915 ns | function.error_lsb, LSB | at most 2 | 0.125 | | | the same |
 | systematic_offset | systematic.offset_lsb, LSB | at most 0.2 | 0.039 | 0.0063 | 0.054 | the same |
 | drift (stretch) | drift.lsb_drift_pct at 0 and 70 C, % | at most 8 | 3.92, 5.46 | | | the same |
 | late_decision | selector_late.late_ok | at least 1 | 1 | 1 | 1 | the same |
 | jitter | jitter.rms_ps (an estimate from .noise), ps | at most 6 | 1.22 | | | the same |
-| power | power.core_mw (one conversion at 110 ns and idle periods at 5 Mconversions/s), mW | at most 1.5 | 1.973, missed | | | the same |
+| power | power.core_mw (one conversion at 110 ns and idle periods at 5 Mconversions/s), mW | at most 1.5 | 1.974, missed | | | the same |
 | ff1_tau | selector_tau.ff1_tau_ps, ps | at most 30 | 16.7 | 21.9 | 12.6 | the same |
 | idle_false_fired, idle_fired_after | selector_idle, count | 0; at least 1 | 0, 1 | 0, 1 | 0, 1 | the same |
 | dac_span_low, dac_span_high | dac span, % | at least 25 | 31.0, 50.0 | 14.8 (missed), 80.3 | 37.8, 33.1 | the same |
-| dac_step | dac.step_pct, % | at most 0.35 | 0.306 | 0.305 | 0.278 | the same |
+| dac_step | dac.step_pct, % | at most 0.35 | 0.301 | 0.298 | 0.278 | the same |
 | dac_string_current, dac_tap_error | dac, uA, mV | at most 50, 0.1 | 4.90, 0.0010 | 3.97, 0.0050 | 6.08, 0.0010 | the same |
 | supply_step | supply_step.threshold_move_lsb, LSB | at most 0.1 | 0.68, missed | 1.30, missed | 0.28, missed | the same |
 | kickback | dac_kickback.kickback_lsb, LSB | at most 0.05 | 0.115, missed | 0.116, missed | 0.128, missed | the same |
@@ -126,18 +126,20 @@ The machine must carry ngspice 45 with XSPICE and d_cosim, xschem, Magic, Verila
 
 ## CPU time
 
-The `.ci/run` of commit 13d799b on a clean clone, with HOME an empty folder, exited 0 in 8,042 s (134 min) wall: the macro's rows 6,952 s with `-j 8`, its three faults 786 s, the tile's configuration about 4 minutes; the machine counted about 905 CPU minutes of user time over the run, less the two scratch runs of 2.5 ns conversions (about 52 CPU minutes) that shared its last 40 minutes. Every figure is that of the run of commit 0b0e47d below except macro_error at 110 ns at ff_1v89_85, which reads 2750 (error 0) where it read 1 LSB off: the convert deck now keeps ngspice's trtol at 7 under the cosimulated logic, where ngspice had lowered it to 1 (`doc/notes/xspice-trtol.md`). The run is 44 minutes over the 90 that CI must hold, and the machine was slower throughout, not only in the runs that the change touches: the systematic runs, which hold no XSPICE device, took 14 to 15 minutes each against 437 to 449 s of analysis in the run of 0b0e47d, dac_kickback 20 to 22 minutes against about 10, and the kernel counted about 880 CPU s of time stolen by the host during the run, against 15 s in the 109 minutes before it. Side by side on the same load, the 2.5 ns conversion at tt took 1,681 s of analysis with trtol 1 and 1,427 s with 7, both reading code 62.
+The `.ci/run` of commit 5f08854 on a clean clone, with HOME an empty folder, exited 0 in 6,240 s (104 min) wall and about 710 CPU minutes of user time on the 8-core, 24 GB machine, with no other run beside it: the macro's rows 4,986 s with `-j 8`, its three faults 943 s, the tile's configuration about 4 minutes. It is 14 minutes over the 90 that CI must hold and three and a half times the specification's aim of 30; both stand in the pending list. Against the run of commit 13d799b below, the whole-macro runs took about a quarter less: their flight windows now limit the step by truncation error instead of a comb of breakpoints every 20 ps, after which ngspice restarted every step at a tenth of the spacing (`doc/notes/convert-flight-step.md`). The dac, dac_kickback, selector_tau and selector_idle decks now use KLU, where they ran on Sparse 1.3 (`doc/notes/plain-deck-solver.md`). Every figure is that of the run of 13d799b except macro_error at tt (40 ns now reads 999, 1 LSB off, and 110 ns 2750, where they read 1000 and 2751), dac_step (0.301 and 0.298 % at tt and ss_1v71_m20, against 0.306 and 0.305 %) and power (1.974 against 1.973 mW). A 2.5 ns conversion at tt read code 62 in 1,051 s of analysis with the breakpoints and in 645 s with the limiter, each with one to five other runs on the machine.
+
+The `.ci/run` of commit 13d799b on a clean clone exited 0 in 8,042 s (134 min) wall and about 905 CPU minutes, including two scratch runs of about 52 CPU minutes in its last 40 minutes: the macro's rows 6,952 s, its faults 786 s. It was the first with trtol kept at 7 under the cosimulated logic, where ngspice had lowered it to 1 (`doc/notes/xspice-trtol.md`); the machine was slower throughout that run, and the kernel counted about 880 CPU s stolen by the host, against 51 s in the run of 5f08854.
 
 The `.ci/run` of commit 0b0e47d on a clean clone, with HOME an empty folder, exited 0 in 5,448 s (90 min 48 s) wall and 659 CPU minutes on the 8-core, 24 GB machine: the macro's rows 4,801 s with `-j 8`, its three faults 523 s, the tile's configuration about 1.5 minutes. That is 48 s over the 90 minutes that CI must hold, and three times the specification's aim of 30 minutes; both stand in the pending list. Every whole-macro run took 25 to 30 % longer than in the run of commit 4a6bdb5 below, while a 2.5 ns conversion at tt run twice side by side on the otherwise idle machine took 676 s of analysis on the string before commit 13288a6 and 695 s on the present one, so the new string costs about 3 % and the rest is the machine's speed with eight runs at once. The `.ci/run` of commit 4a6bdb5 took 4,275 s (71 minutes) wall and 513 CPU minutes (rows 3,751 s, faults 410 s), and that of commit 9d9a431, with the same circuits, 5,058 s (84 minutes) and 613 CPU minutes (rows 4,496 s, faults 429 s). Since the kit's MOSFET cards are shared by their instances (`benches/kit_bins.tcl`, `doc/notes/whole-macro-memory.md`), a whole-macro run holds about 0.37 GB and starts in 11 s, where it held 4.3 GB and spent 150 s before its first point, so eight runs go at once with no swap. A 2.5 ns conversion at tt took 656 CPU s against 1,021 s before the change, with the same code. Between events a whole-macro run cost about 10 CPU s a nanosecond of clocking under the trtol of 1 that ngspice set for the cosimulated logic (44 time points a nanosecond, about 5 iterations a point); with trtol kept at 7 it takes 20 to 27 points a nanosecond, and the two flights, at about 224 points a nanosecond, hold about half of a long run's points.
 
-Analysis time of the whole-macro and systematic runs as ngspice reported it in the CI runs of commits 13d799b, 0b0e47d and 4a6bdb5, eight runs at once (for 13d799b the systematic runs' wall time, since their logs give none):
+Analysis time of the whole-macro and systematic runs as ngspice reported it in the CI runs of commits 5f08854, 13d799b, 0b0e47d and 4a6bdb5, eight runs at once (for 13d799b the systematic runs' wall time, since their logs give none):
 
-| Bench | Runs | Time of one run, 13d799b (trtol 7) | Time of one run, 0b0e47d | Time of one run, 4a6bdb5 |
-|---|---|---|---|---|
-| convert at 2.5, 40 and 110 ns | 9 | 954 to 1,150 s, 1,888 to 2,006 s, 2,786 to 3,033 s | 812 to 825 s, 1,598 to 1,643 s, 2,684 to 2,808 s | 631 to 647 s, 1,266 to 1,340 s, 2,035 to 2,164 s |
-| function at 99.893 and 109.915 ns | 4 | 2,766 to 3,038 s | 2,405 to 2,639 s | 1,851 to 2,062 s |
-| power (110 ns and three idle periods) | 1 | 3,217 s | 3,053 s | 2,417 s |
-| systematic | 3 | 14 to 15 min of wall time | 437 to 449 s | 363 to 376 s |
+| Bench | Runs | Time of one run, 5f08854 (limiter) | Time of one run, 13d799b (trtol 7) | Time of one run, 0b0e47d | Time of one run, 4a6bdb5 |
+|---|---|---|---|---|---|
+| convert at 2.5, 40 and 110 ns | 9 | 639 to 744 s, 1,386 to 1,392 s, 2,357 to 2,414 s | 954 to 1,150 s, 1,888 to 2,006 s, 2,786 to 3,033 s | 812 to 825 s, 1,598 to 1,643 s, 2,684 to 2,808 s | 631 to 647 s, 1,266 to 1,340 s, 2,035 to 2,164 s |
+| function at 99.893 and 109.915 ns | 4 | 2,061 to 2,307 s | 2,766 to 3,038 s | 2,405 to 2,639 s | 1,851 to 2,062 s |
+| power (110 ns and three idle periods) | 1 | 2,565 s | 3,217 s | 3,053 s | 2,417 s |
+| systematic | 3 | not logged | 14 to 15 min of wall time | 437 to 449 s | 363 to 376 s |
 
 The table below is from the CI run of commit 2cde8cf, on the schematic stage, beside six other runs, before the cards were shared; every run is single-threaded.
 
