@@ -96,12 +96,11 @@ xlogic logic_supply 0 clk rst_n mode_low mode_low fired_s fired_p
 + clear_s_n clear_p_n code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10
 + code_11 code_12 valid overflow aldvern_logic
 
-* Steps are held to 20 ps only while the lines are in flight, from just before an event until
-* both lines of its interpolator have ended, at most 9.5 ns later. Breakpoints would do it at a
-* cost: ngspice takes the step after each one at a tenth of the spacing, so a comb of them every
-* 20 ps gave about 220 points a nanosecond. Instead two capacitors follow a 7 GHz sine and cosine
-* within each window, and their truncation error limits every step there to 20 ps. Elsewhere only
-* the clock moves, and a 1 ns step limit keeps the run short.
+* Steps are held to about 20 ps only while the lines are in flight, from just before an event until
+* both lines of its interpolator have ended, at most 9.5 ns later, by the truncation error of two
+* capacitors that follow a 7 GHz sine and cosine within the windows, as in the trim deck. Breakpoints
+* every 20 ps cost four points each (doc/notes/convert-flight-step.md). Elsewhere only the clock
+* moves, and a 1 ns step limit keeps the run short.
 .param max_step_ps=1000
 vflight_start flight_start 0 pulse(0 1 {(start_ns - 0.5)*1n} 50p 50p {9.5*1n} 1u)
 rflight_start flight_start 0 1k
