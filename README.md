@@ -126,7 +126,7 @@ The machine must carry ngspice 45 with XSPICE and d_cosim, xschem, Magic, Verila
 
 ## CPU time
 
-The `.ci/run` of commit 5f08854 on a clean clone, with HOME an empty folder, exited 0 in 6,240 s (104 min) wall and about 710 CPU minutes of user time on the 8-core, 24 GB machine, with no other run beside it: the macro's rows 4,986 s with `-j 8`, its three faults 943 s, the tile's configuration about 4 minutes. It is 14 minutes over the 90 that CI must hold and three and a half times the specification's aim of 30; both stand in the pending list. Against the run of commit 13d799b below, the whole-macro runs took about a quarter less: their flight windows now limit the step by truncation error instead of a comb of breakpoints every 20 ps, after which ngspice restarted every step at a tenth of the spacing (`doc/notes/convert-flight-step.md`). The dac, dac_kickback, selector_tau and selector_idle decks now use KLU, where they ran on Sparse 1.3 (`doc/notes/plain-deck-solver.md`). Every figure is that of the run of 13d799b except macro_error at tt (40 ns now reads 999, 1 LSB off, and 110 ns 2750, where they read 1000 and 2751), dac_step (0.301 and 0.298 % at tt and ss_1v71_m20, against 0.306 and 0.305 %) and power (1.974 against 1.973 mW). A 2.5 ns conversion at tt read code 62 in 1,051 s of analysis with the breakpoints and in 645 s with the limiter, each with one to five other runs on the machine.
+The `.ci/run` of commit 5f08854 on a clean clone, with HOME an empty folder, exited 0 in 6,240 s (104 min) wall and about 710 CPU minutes of user time on the 8-core, 24 GB machine, with no other run beside it: the macro's rows 4,986 s with `-j 8`, its three faults 943 s, the tile's configuration about 4 minutes. It is 14 minutes over the 90 that CI must hold and three and a half times the specification's aim of 30; both stand in the pending list. Against the run of commit 13d799b below, the whole-macro runs took about a quarter less: their flight windows now limit the step by truncation error instead of a comb of breakpoints every 20 ps, after which ngspice restarted every step at a tenth of the spacing (`doc/notes/convert-flight-step.md`). The dac, dac_kickback, selector_tau and selector_idle decks now use KLU, where they ran on Sparse 1.3 (`doc/notes/plain-deck-solver.md`). Every figure is that of the run of 13d799b except macro_error at tt (40 ns now reads 999, 1 LSB off, and 110 ns 2750, where they read 1000 and 2751), dac_step (0.301 and 0.298 % at tt and ss_1v71_m20, against 0.306 and 0.305 %) and power (1.974 against 1.973 mW). A 2.5 ns conversion at tt (`signoff sim`, decks of commits 71937cc and 5f08854) read code 62 in 1,051 s of analysis with the breakpoints and in 645 s with the limiter, each with one to five other runs on the machine.
 
 The `.ci/run` of commit 13d799b on a clean clone exited 0 in 8,042 s (134 min) wall and about 905 CPU minutes, including two scratch runs of about 52 CPU minutes in its last 40 minutes: the macro's rows 6,952 s, its faults 786 s. It was the first with trtol kept at 7 under the cosimulated logic, where ngspice had lowered it to 1 (`doc/notes/xspice-trtol.md`); the machine was slower throughout that run, and the kernel counted about 880 CPU s stolen by the host, against 51 s in the run of 5f08854.
 

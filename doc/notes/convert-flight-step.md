@@ -4,7 +4,7 @@ The convert deck (convert, function and power rows) held the step in its two fli
 
 The deck now limits the step in the same windows by truncation error, as the trim deck does: two 1 pF capacitors follow a 7 GHz sine and cosine while either window is open, which holds every step there to 20 ps, the arrival bench's maximum step; outside the windows their voltage is zero. In a deck of the limiter alone at trtol 7 the longest step in a window was 19.9 ps and the longest outside it 790 ps.
 
-Runs at tt with the words of trim/ (`signoff sim signoff/aldvern.toml convert --corner tt --at interval_ns=...`, with three to six other runs on the 8 cores; the breakpoint run is that of commit 71937cc):
+Runs at tt with the words of trim/ (`signoff sim signoff/aldvern.toml convert --corner tt --at interval_ns=...`, with three to six other runs on the 8 cores; the breakpoint run is of the deck of commit 71937cc, the limiter runs of the deck of commit 5f08854 before it was committed):
 
 | Interval | Breakpoints: code, analysis time | Limiter: code, analysis time |
 |---|---|---|

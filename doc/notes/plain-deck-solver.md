@@ -2,7 +2,7 @@
 
 The dac, dac_kickback, selector_tau and selector_idle decks never chose a linear solver, so ngspice ran them on its default, Sparse 1.3, while every command bench sets KLU. On the dac deck at tt (a copy of its run folder with `rusage all`, 15,486 equations) Sparse spent 9.4 s of a 12.2 s operating point, and 17.6 s of the 55.6 s of analysis up to the end of one transient, in reordering the matrix; with KLU the operating point took 0.94 s and one 4 ns transient 18.3 s of transient analysis against 31.4 s. The dac bench runs an operating point and about nine such transients a corner (nine at tt).
 
-The four decks now set `option klu`. Runs at tt (`signoff sim signoff/aldvern.toml BENCH --corner tt`, beside four to seven other runs):
+The four decks now set `option klu`. Runs at tt (`signoff sim signoff/aldvern.toml BENCH --corner tt`, beside four to seven other runs; Sparse on the decks of commit 71937cc, KLU on those of commit 5f08854 before it was committed):
 
 | Bench | Sparse 1.3 | KLU |
 |---|---|---|
