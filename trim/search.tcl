@@ -170,7 +170,7 @@ proc trim::bracket {channel words level low high probes {low_read 0} {high_read 
     return [list $level [expr {($low + $high) / 2.0}] $low $high]
 }
 
-# the latest level at least 3 LSB inside the window, with no earlier knowledge
+# the latest level at or before the low end of the window, with no earlier knowledge
 proc trim::locate_first {channel words probes} {
     variable window_low_ps
     variable increment_max_ps

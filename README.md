@@ -34,7 +34,7 @@ N1 is the number of clock periods between the two selected edges, N2 the START i
 
 ## Results
 
-Every chain stage of every bench is the extracted tile, with cells sized for its wires, and every bench reads the words of `trim/`: 73, 28 and 105 at tt, ss_1v71_m20 and ff_1v89_85, design-time words found by stepping the word in arrival runs, since `make trim` costs hours a corner (see below). The selector, clock and DAC blocks are not drawn and are simulated from their schematics, with estimated wires.
+Every chain stage of every bench is the extracted tile, with cells sized for its wires, and every bench reads the words of `trim/`: 73, 28 and 105 at tt, ss_1v71_m20 and ff_1v89_85, design-time words found by stepping the word in arrival runs, since `make trim` fails as it stands and costs hours a corner (see below). The selector, clock and DAC blocks are not drawn and are simulated from their schematics, with estimated wires.
 
 ### Rows
 
@@ -69,6 +69,8 @@ The rows below are from the `.ci/run` of commit 5f08854 on a clean clone (its `s
 
 The model and flow rows are not measured, as neither is built. res_string was drawn again for the extracted tile's curves (`doc/notes/dac-span-corners.md`), so each corner's word lies on a run of fine taps, and the trim residual and the DAC's step are met at every corner and its span at tt and ff_1v89_85. The span below the trimmed D stays short at ss_1v71_m20, where no VCTRL gives 90 ps, and the launch offsets there follow the cells at that corner's VCTRL.
 
+An event taken close to FF1's balance point launches the fast lines late, by 193 to 517 ps at the balance point itself (`signoff sim` of selector_late at the three corners on commit d519f5a, `doc/notes/selector-late-balance.md`), so its code can read long by that much; such events are rare.
+
 ### Earlier runs on the schematic stage
 
 The runs below are `signoff sim` runs on the schematic stage (the tile with 1.5 fF of estimated wire on each line output), before the extracted tile replaced it, each named with the commit of its cells. The systematic offset runs were made on that stage as well.
@@ -85,7 +87,7 @@ On that stage the fine INL under mismatch followed stage sigma: mean plus three 
 
 ### Production trim
 
-`make trim CORNER=name` (`doc/trim.md`) trims the three words on the whole macro as a tester would, reading only CODE in MODE 1 to 3, and writes `trim/CORNER.words`. It has run only probes at tt, on the schematic stage. The first probe located channel 0's low level to 1 ps in 10 conversions (8,830 CPU s for 11 conversions, 85 min wall). With the deck's later timing, its stop at VALID and a step limiter in place of breakpoints, a conversion takes about 2,950 accepted points at a low level and 5,900 at a high level, 18 and 32 % fewer than before; at the 0.17 CPU s a point of an unloaded machine that is about 560 and 1,060 CPU s, and the probes on a loaded machine took 683 to 699 and 1,451 to 1,480 CPU s. A re-trim from its own words (35 conversions on the stand-in) is therefore about 8.4 CPU hours a corner and a first trim (79 to 101 conversions) about 19 to 23, against the aim of three corners in 90 minutes on 8 cores. The words of `trim/` are therefore design-time words, and both figures are listed as pending. The trim's deck holds the step in flight to about 5 ps, 0.025 % short of the converged D; the arrival bench, which judges the trim residual, runs at 20 ps and reads D about 0.37 % short at tt, which is listed.
+`make trim CORNER=name` (`doc/trim.md`) trims the three words on the whole macro as a tester would, reading only CODE in MODE 1 to 3, and writes `trim/CORNER.words`. The words hold at the supply and temperature where they were found, since VCTRL follows the supply, so a part is trimmed at the supply it runs at. As it stands, make trim fails on the present circuit: its first START, at -120 ps, is taken one period late at ss_1v71_m20 (its first conversion read 34, nearly the whole line, in `signoff sim` of trim_probe on commit d519f5a; at tt and ff_1v89_85 it read 1, on its edge, with FF1's balance point close by at tt), and its word search can alternate between two neighbouring words without finishing. It has run only probes at tt on the schematic stage, and that first conversion at each corner on the extracted tile. The first probe located channel 0's low level to 1 ps in 10 conversions (8,830 CPU s for 11 conversions, 85 min wall). With the deck's later timing, its stop at VALID and a step limiter in place of breakpoints, a conversion takes about 2,950 accepted points at a low level and 5,900 at a high level, 18 and 32 % fewer than before; at the 0.17 CPU s a point of an unloaded machine that is about 560 and 1,060 CPU s, and the probes on a loaded machine took 683 to 699 and 1,451 to 1,480 CPU s. A re-trim from its own words (35 conversions on the stand-in) is therefore about 8.4 CPU hours a corner and a first trim (79 to 101 conversions) about 19 to 23, against the aim of three corners in 90 minutes on 8 cores. The words of `trim/` are therefore design-time words, and both figures are listed as pending. The trim's deck holds the step in flight to about 5 ps, 0.025 % short of the converged D; the arrival bench, which judges the trim residual, runs at 20 ps and reads D about 0.37 % short at tt, which is listed.
 
 ## Sign-off
 

@@ -1,6 +1,13 @@
 # Production trim
 
-`make trim CORNER=name` sets the three 7-bit trim words of one corner so that D, the excess of a controlled stage over a fixed stage, is 3 LSB = 120 ps in every channel, and writes them to `trim/CORNER.words`, which every bench at that corner reads. It works as a tester would: it simulates the whole macro on transistors (aldvern_core with aldvern_ctrl in d_cosim), drives START against CLK, and reads only CODE, with MODE set to 1, 2 or 3 for the raw count of channel 0, 1 or 2.
+`make trim CORNER=name` sets the three 7-bit trim words of one corner so that D, the excess of a controlled stage over a fixed stage, is 3 LSB = 120 ps in every channel, and writes them to `trim/CORNER.words`, which every bench at that corner reads. It works as a tester would: it simulates the whole macro on transistors (aldvern_core with aldvern_ctrl in d_cosim), drives START against CLK, and reads only CODE, with MODE set to 1, 2 or 3 for the raw count of channel 0, 1 or 2. The words hold at the supply and temperature where they were found, since VCTRL follows the supply, so a part is trimmed at the supply it runs at.
+
+## State on the present circuit
+
+As it stands, make trim fails on the present circuit: its first START, at -120 ps, is taken one period late at ss_1v71_m20, and its word search can alternate between two neighbouring words without finishing. The words of `trim/` are therefore design-time words, found by stepping the word in arrival runs.
+
+- First conversion. `TRIM_OPTIONS='-jobs 1 -limit 1' signoff sim signoff/aldvern.toml trim_probe --corner C` on commit d519f5a, the extracted tile and the words of `trim/`, read 34 at ss_1v71_m20, nearly the whole line, with FIRED_S 5.39 ns after the selecting edge, one period late. At tt and ff_1v89_85 it read 1, taken on its edge (866, 954 and 869 CPU s at tt, ss_1v71_m20 and ff_1v89_85, three runs side by side). A copy of the selector_late deck, whose pins are driven from 50 ps ramps as the trim deck drives them but whose selector carries only the first tile, put FF1's balance point, the latest START that it takes, at -121.5, -150.3 and -109.4 ps at the three corners, 73.4, 96.5 and 64.5 ps ahead of CLK at the pins. At tt, -120 ps thus lies 1.5 ps past the balance point of that deck, while the whole macro took it.
+- Word search. trim::settle repeats until the search returns the word at which its level was located. A level located to 1 ps moves the verdict on any word whose D lies within about 0.03 ps of the search's threshold, the target less half a step, since the word test reads a level about 30 levels away. On the stand-in of the raw counts (tests/trim/standin.tcl) with channel 0's D at 119.84 ps at word 28, 0.014 ps above that threshold, steps of 0.29 % a word and launch offsets of 0.69 and 1.60 LSB, a trim from words 64 64 64 located level 2 at -190.81 ps at word 28, where the search returned 29, then at -190.31 ps at word 29, where it returned 28, and so on until its limit of 200 conversions; from words 28 28 28 it finished at 28. Of 201 placements of Omega 0.01 ps apart over 2 ps, 31 did not finish (scratch stand-in runs on commit d519f5a).
 
 ## Levels
 
@@ -8,7 +15,7 @@ A START offset s is counted in ps from the CLK edge that selects the event, so s
 
     a(k, c) = (Omega - phi) - (c + k/3) * D_k
 
-and two levels N apart lie N * D_k apart in START. The procedure uses only levels whose offsets lie between -3880 and -120 ps, so that each stays at least 3 LSB inside the window, for the D at hand, while the words move. The low level of a channel is the latest level at or before -120 ps, and the high level is the last whose predicted offset lies at or after -3880 ps, about 30 levels further on.
+and two levels N apart lie N * D_k apart in START. The procedure uses only levels whose offsets lie between -3880 and -120 ps, for the D at hand, while the words move. The low level of a channel is the latest level at or before -120 ps, and the high level is the last whose predicted offset lies at or after -3880 ps, about 30 levels further on.
 
 ## Procedure
 
