@@ -87,7 +87,7 @@ On that stage the fine INL under mismatch followed stage sigma: mean plus three 
 
 ### Production trim
 
-`make trim CORNER=name` (`doc/trim.md`) trims the three words on the whole macro as a tester would, reading only CODE in MODE 1 to 3, and writes `trim/CORNER.words`. The words hold at the supply and temperature where they were found, since VCTRL follows the supply, so a part is trimmed at the supply it runs at. As it stands, make trim fails on the present circuit: its first START, at -120 ps, is taken one period late at ss_1v71_m20 (its first conversion read 34, nearly the whole line, in `signoff sim` of trim_probe on commit d519f5a; at tt and ff_1v89_85 it read 1, on its edge, with FF1's balance point close by at tt), and its word search can alternate between two neighbouring words without finishing. It has run only probes at tt on the schematic stage, and that first conversion at each corner on the extracted tile. The first probe located channel 0's low level to 1 ps in 10 conversions (8,830 CPU s for 11 conversions, 85 min wall). With the deck's later timing, its stop at VALID and a step limiter in place of breakpoints, a conversion takes about 2,950 accepted points at a low level and 5,900 at a high level, 18 and 32 % fewer than before; at the 0.17 CPU s a point of an unloaded machine that is about 560 and 1,060 CPU s, and the probes on a loaded machine took 683 to 699 and 1,451 to 1,480 CPU s. A re-trim from its own words (35 conversions on the stand-in) is therefore about 8.4 CPU hours a corner and a first trim (79 to 101 conversions) about 19 to 23, against the aim of three corners in 90 minutes on 8 cores. The words of `trim/` are therefore design-time words, and both figures are listed as pending. The trim's deck holds the step in flight to about 5 ps, 0.025 % short of the converged D; the arrival bench, which judges the trim residual, runs at 20 ps and reads D about 0.37 % short at tt, which is listed.
+`make trim CORNER=name` (`doc/trim.md`) trims the three words on the whole macro as a tester would, reading only CODE in MODE 1 to 3, and writes `trim/CORNER.words`. The words hold at the supply and temperature where they were found, since VCTRL follows the supply, so a part is trimmed at the supply it runs at. As it stands, make trim fails on the present circuit: its first START, at -120 ps, is taken one period late at ss_1v71_m20, and its word search can alternate between two neighbouring words without finishing (`doc/trim.md` gives the runs). It has run only probes at tt on the schematic stage, and one first conversion at each corner on the extracted tile. The first probe located channel 0's low level to 1 ps in 10 conversions (8,830 CPU s for 11 conversions, 85 min wall). With the deck's later timing, its stop at VALID and a step limiter in place of breakpoints, a conversion takes about 2,950 accepted points at a low level and 5,900 at a high level, 18 and 32 % fewer than before; at the 0.17 CPU s a point of an unloaded machine that is about 560 and 1,060 CPU s, and the probes on a loaded machine took 683 to 699 and 1,451 to 1,480 CPU s. A re-trim from its own words (35 conversions on the stand-in) is therefore about 8.4 CPU hours a corner and a first trim (79 to 101 conversions) about 19 to 23, against the aim of three corners in 90 minutes on 8 cores. The words of `trim/` are therefore design-time words, and both figures are listed as pending. The trim's deck holds the step in flight to about 5 ps, 0.025 % short of the converged D; the arrival bench, which judges the trim residual, runs at 20 ps and reads D about 0.37 % short at tt, which is listed.
 
 ## Sign-off
 

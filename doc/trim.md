@@ -6,7 +6,7 @@
 
 As it stands, make trim fails on the present circuit: its first START, at -120 ps, is taken one period late at ss_1v71_m20, and its word search can alternate between two neighbouring words without finishing. The words of `trim/` are therefore design-time words, found by stepping the word in arrival runs.
 
-- First conversion. `TRIM_OPTIONS='-jobs 1 -limit 1' signoff sim signoff/aldvern.toml trim_probe --corner C` on commit d519f5a, the extracted tile and the words of `trim/`, read 34 at ss_1v71_m20, nearly the whole line, with FIRED_S 5.39 ns after the selecting edge, one period late. At tt and ff_1v89_85 it read 1, taken on its edge (866, 954 and 869 CPU s at tt, ss_1v71_m20 and ff_1v89_85, three runs side by side). A copy of the selector_late deck, whose pins are driven from 50 ps ramps as the trim deck drives them but whose selector carries only the first tile, put FF1's balance point, the latest START that it takes, at -121.5, -150.3 and -109.4 ps at the three corners, 73.4, 96.5 and 64.5 ps ahead of CLK at the pins. At tt, -120 ps thus lies 1.5 ps past the balance point of that deck, while the whole macro took it.
+- First conversion. `TRIM_OPTIONS='-jobs 1 -limit 1' signoff sim signoff/aldvern.toml trim_probe --corner C` on commit d519f5a, the extracted tile and the words of `trim/`, read 34 at ss_1v71_m20, nearly the whole line, with FIRED_S 5.39 ns after the selecting edge, one period late. At tt and ff_1v89_85 it read 1, taken on its edge (866, 954 and 869 CPU s at tt, ss_1v71_m20 and ff_1v89_85, three runs side by side). A copy of the selector_late deck, whose pins are driven from 50 ps ramps as the trim deck drives them but whose selector carries only the first tile, put FF1's balance point, the latest START that it takes, at -121.5, -150.3 and -109.4 ps at the three corners, 73.4, 96.5 and 64.5 ps ahead of CLK at the pins. At tt, -120 ps thus lies 1.5 ps past the balance point of that deck, while the whole macro took it. The cause is the window's low end: -120 ps was set on the cells of commit ee4b0c7, and on the present selector and clock block (changed since in commits 460b310 and 921d994) FF1's balance point at ss_1v71_m20 lies 30 ps before it in that deck. Neither the window nor the search has been changed; both stay listed under trim-words.
 - Word search. trim::settle repeats until the search returns the word at which its level was located. A level located to 1 ps moves the verdict on any word whose D lies within about 0.03 ps of the search's threshold, the target less half a step, since the word test reads a level about 30 levels away. On the stand-in of the raw counts (tests/trim/standin.tcl) with channel 0's D at 119.84 ps at word 28, 0.014 ps above that threshold, steps of 0.29 % a word and launch offsets of 0.69 and 1.60 LSB, a trim from words 64 64 64 located level 2 at -190.81 ps at word 28, where the search returned 29, then at -190.31 ps at word 29, where it returned 28, and so on until its limit of 200 conversions; from words 28 28 28 it finished at 28. Of 201 placements of Omega 0.01 ps apart over 2 ps, 31 did not finish (scratch stand-in runs on commit d519f5a).
 
 ## Levels
